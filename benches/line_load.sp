@@ -1,0 +1,45 @@
+line_load: VOUT error over line and load
+Xdut vin 0 vout vout vref en ldo
+Vin vin 0 {vdd}
+Vref vref 0 0.6
+Ven en 0 1.2
+Cout vout esr 100n
+Resr esr 0 10m
+
+* The load folds back below 0.2 V, so no sweep can settle with VOUT driven below ground.
+Vset set 0 0.1m
+Bload vout 0 I = v(set) * min(1, max(v(vout), 0) / 0.2)
+
+.control
+set num_threads=1
+
+* line at the least and the greatest load
+alter @vset[dc] = 0.1m
+dc Vin 1.5 3.6 0.05
+let line_light = vecmax(abs(v(vout) - 1.2))
+alter @vset[dc] = 20m
+dc Vin 1.5 3.6 0.05
+let line_full = vecmax(abs(v(vout) - 1.2))
+
+* load at both ends of the line
+alter @vin[dc] = 1.5
+dc Vset 0.1m 20m 0.1m
+let load_low = vecmax(abs(v(vout) - 1.2))
+alter @vin[dc] = 3.6
+dc Vset 0.1m 20m 0.1m
+let load_high = vecmax(abs(v(vout) - 1.2))
+
+let worst = dc1.line_light
+if dc2.line_full > worst
+  let worst = dc2.line_full
+end
+if dc3.load_low > worst
+  let worst = dc3.load_low
+end
+if load_high > worst
+  let worst = load_high
+end
+let vout_error_pct = 100 * worst / 1.2
+print vout_error_pct
+.endc
+.end

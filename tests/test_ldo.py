@@ -1,0 +1,96 @@
+import copy
+from pathlib import Path
+
+import pytest
+
+from urban_sizer import kit, ldo, limits
+from urban_sizer.equations import SizingError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def specification():
+    return limits.load(ROOT / "signoff/ldo.limits.toml")
+
+
+@pytest.fixture(scope="module")
+def fit():
+    return kit.load(ROOT / "design/kit_fit.toml")
+
+
+def flat_fit(fit, per_um):
+    changed = copy.deepcopy(fit)
+    for entry in changed.values():
+        entry["pass_triode_ua_per_um"] = per_um
+    return changed
+
+
+def test_pass_width_against_hand_calculation(specification, fit):
+    # 20 mA at 10 uA/um needs 2,000 um.
+    point = ldo.size_pass(specification, flat_fit(fit, 10.0), ldo.CHOICES)
+    assert point["w_min_um"] == pytest.approx(2000.0, rel=0.01)
+    assert point["vsd_v"] == pytest.approx(0.18)
+
+
+def test_pass_width_takes_the_weakest_corner(specification, fit):
+    changed = flat_fit(fit, 10.0)
+    changed["ss_125"]["pass_triode_ua_per_um"] = 5.0
+    assert ldo.size_pass(specification, changed, ldo.CHOICES)["w_min_um"] == pytest.approx(4000.0, rel=0.01)
+    changed = flat_fit(fit, 5.0)
+    changed["ss_125"]["pass_triode_ua_per_um"] = 10.0
+    assert ldo.size_pass(specification, changed, ldo.CHOICES)["w_min_um"] == pytest.approx(4000.0, rel=0.01)
+
+
+def test_pass_width_just_under_the_margin_fails(specification, fit):
+    choices = copy.deepcopy(ldo.CHOICES)
+    choices["pass"]["w_um"] = 2000.0 * 1.5 * 0.99
+    with pytest.raises(SizingError, match="pass width"):
+        ldo.size_pass(specification, flat_fit(fit, 10.0), choices)
+    choices["pass"]["w_um"] = 2000.0 * 1.5 * 1.01
+    ldo.size_pass(specification, flat_fit(fit, 10.0), choices)
+
+
+def test_divider_ratio_and_value(specification, fit):
+    point = ldo.size(specification, fit)
+    divider = point["divider"]
+    # 1.2 V over two legs at 2.5 uA is 240 kOhm a leg, 928.6 um of 1 um wide rppd at 260 Ohm per square.
+    assert divider["leg_kohm"] == pytest.approx(240.0)
+    total = divider["units"] * divider["unit_l_um"]
+    assert total == pytest.approx(240e3 * 1.006 / 260.0, rel=0.005)
+    assert ldo.VREF * 2 == pytest.approx(ldo.VOUT)
+
+
+def test_quiescent_sum_against_hand_calculation(specification, fit):
+    point = ldo.size(specification, fit)
+    budget = point["budget"]
+    assert budget["bias_ua"] == pytest.approx(1.6)
+    assert budget["first_stage_ua"] == pytest.approx(4.8)
+    assert budget["second_stage_ua"] == pytest.approx(3.2)
+    assert budget["divider_ua"] == pytest.approx(2.5)
+    # Gate resistor of 30.3 kOhm holding a VSG of about 0.63 V at 0.1 mA.
+    assert budget["driver_ua"] == pytest.approx(0.63 / 30.3e3 * 1e6, rel=0.05)
+    assert point["predicted"]["iq_ua"] == pytest.approx(sum(budget.values()), rel=1e-3)
+    assert 30 < point["predicted"]["iq_ua"] < 40
+
+
+def test_quiescent_just_past_the_limit_fails(specification, fit):
+    choices = copy.deepcopy(ldo.CHOICES)
+    base = ldo.size(specification, fit)["predicted"]["iq_ua"]
+    choices["divider_current"] = ldo.CHOICES["divider_current"] + (40.0 - base + 0.1) * 1e-6
+    with pytest.raises(SizingError, match="quiescent"):
+        ldo.size(specification, fit, choices)
+
+
+def test_missing_fit_corner_fails(specification, fit):
+    changed = copy.deepcopy(fit)
+    del changed["sf_-40"]
+    with pytest.raises(SizingError, match="sf_-40"):
+        ldo.size(specification, changed)
+
+
+def test_fingers_sit_on_the_grid(specification, fit):
+    point = ldo.size(specification, fit)
+    for name, device in point["devices"].items():
+        finger = device["w_um"] / device["ng"]
+        assert abs(finger * 100 - round(finger * 100)) < 1e-6, name

@@ -1,0 +1,72 @@
+"""Quick typical-corner simulations of the schematic netlist, beside the sizer's predictions."""
+
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+from . import sim
+
+NETLIST = Path("build/ldo.spice")
+
+
+def deck(netlist: Path) -> str:
+    return "\n".join([
+        "quick check of the regulator",
+        sim.corner_libraries("tt"),
+        f".include {netlist.resolve()}",
+        ".temp 27",
+        "Xdut vin 0 vout vout vref en ldo",
+        "Vin vin 0 3.3",
+        "Vref vref 0 0.6",
+        "Ven en 0 1.2",
+        "Iload vout 0 0.1m",
+        "Cout vout 0 100n",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "op",
+        "let iq_ua = 1e6 * (-i(Vin) - 0.1m)",
+        "print iq_ua v(vout)",
+        "alter @iload[dc] = 20m",
+        "dc Vin 1.5 1.0 -0.005",
+        "write dropout.raw v(vin) v(vout)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def dropout_mv(vin: np.ndarray, vout: np.ndarray) -> float:
+    """VIN - VOUT where VOUT first falls 1% below its value at the top of a falling sweep."""
+    if len(vin) < 2 or vin[0] < vin[-1]:
+        raise sim.SimulationError("the dropout sweep must fall from its first point")
+    below = np.nonzero(vout < 0.99 * vout[0])[0]
+    if len(below) == 0:
+        raise sim.SimulationError("VOUT never fell 1% in the dropout sweep")
+    index = below[0]
+    if index == 0:
+        return 1000.0 * (vin[0] - vout[0])
+    fraction = (0.99 * vout[0] - vout[index - 1]) / (vout[index] - vout[index - 1])
+    crossing_vin = vin[index - 1] + fraction * (vin[index] - vin[index - 1])
+    return 1000.0 * (crossing_vin - 0.99 * vout[0])
+
+
+def run(block: str, point: dict) -> list[str]:
+    if not NETLIST.is_file():
+        raise sim.SimulationError(f"{NETLIST} is missing; run `urban-sizer netlist {block}`")
+    figures, folder = sim.run_in_folder("check/ldo", deck(NETLIST), expect=["iq_ua", "v(vout)"])
+    raw = RawRead(str(folder / "dropout.raw"), verbose=False)
+    vin = np.real(raw.get_trace("v(vin)").get_wave())
+    vout = np.real(raw.get_trace("v(vout)").get_wave())
+    predicted = point.get("predicted", {})
+    rows = [
+        ("VOUT at 0.1 mA, 3.3 V (V)", predicted.get("vout_v"), figures["v(vout)"]),
+        ("quiescent current (uA)", predicted.get("iq_ua"), figures["iq_ua"]),
+        ("dropout at 20 mA (mV)", predicted.get("dropout_mv"), dropout_mv(vin, vout)),
+    ]
+    lines = [f"{'figure at tt, 27 C':32} {'predicted':>10} {'simulated':>10}"]
+    for name, expected, simulated in rows:
+        shown = f"{expected:10.4g}" if expected is not None else f"{'-':>10}"
+        lines.append(f"{name:32} {shown} {simulated:10.4g}")
+    return lines

@@ -1,0 +1,84 @@
+"""The urban-sizer command."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import design, limits, sim
+from .equations import SizingError
+
+BLOCKS = ("ldo",)
+
+
+def command_kit(arguments) -> None:
+    from . import kit
+    kit.write(kit.fit_all())
+    print(f"wrote {kit.FIT_FILE}")
+
+
+def command_size(arguments) -> None:
+    from . import ldo
+    specification = limits.load(Path("signoff") / f"{arguments.block}.limits.toml")
+    point = ldo.size(specification)
+    out = Path(arguments.out or f"design/{arguments.block}.toml")
+    design.write(point, out, ldo.HEADER)
+    print(f"wrote {out}")
+    for line in ldo.summary(point):
+        print(line)
+
+
+def command_emit(arguments) -> None:
+    from . import emit
+    point = design.load(Path(arguments.design or f"design/{arguments.block}.toml"))
+    out = Path(arguments.out) if arguments.out else Path(".")
+    for path in emit.render(arguments.block, point, out):
+        print(f"wrote {path}")
+
+
+def command_netlist(arguments) -> None:
+    from . import emit
+    print(f"wrote {emit.netlist(arguments.block)}")
+
+
+def command_layout(arguments) -> None:
+    from . import emit
+    print(f"wrote {emit.layout(arguments.block)}")
+
+
+def command_check(arguments) -> None:
+    from . import check
+    point = design.load(Path(f"design/{arguments.block}.toml"))
+    for line in check.run(arguments.block, point):
+        print(line)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="urban-sizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("kit", help="fit square-law constants to the kit's devices").set_defaults(handler=command_kit)
+    for name, handler, text in [
+        ("size", command_size, "size a block from its limits file"),
+        ("emit", command_emit, "render schematics and the layout script from the design point"),
+        ("netlist", command_netlist, "netlist the schematics with xschem"),
+        ("layout", command_layout, "draw the layout with Magic"),
+        ("check", command_check, "quick simulations beside the sizer's predictions"),
+    ]:
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("block", choices=BLOCKS)
+        if name == "size":
+            sub.add_argument("--out", help="design point to write")
+        if name == "emit":
+            sub.add_argument("--design", help="design point to read")
+            sub.add_argument("--out", help="folder to render into")
+        sub.set_defaults(handler=handler)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.handler(arguments)
+    except (limits.LimitsError, design.DesignError, sim.SimulationError, SizingError) as error:
+        print(f"urban-sizer: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

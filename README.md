@@ -1,0 +1,49 @@
+# urban-sizer
+
+urban-sizer sizes a 1.2 V low-dropout regulator for IHP SG13G2 from equations, renders its xschem schematics and its Magic layout script from the sized design point, and hands the laid-out block to the sign-off. The regulator runs from 1.5 to 3.6 V and delivers 0.1 to 20 mA into 100 nF. Its specification is the set of limits files in `signoff/`, copied from the locked specification, and the sizer reads its targets from those same files.
+
+## Set-up
+
+On a machine with the EDA tools and the IHP SG13G2 kit under `$PDK_ROOT` (ngspice 45, xschem, Magic, Netgen, KLayout), two commands do everything:
+
+```
+make ldo     # install the package, size, render, netlist, lay out and quick-check the regulator
+make test    # the unit tests
+```
+
+`make ldo` runs these steps, which can also be run alone:
+
+| Step | Command | Writes |
+|---|---|---|
+| Kit fit | `urban-sizer kit` | `design/kit_fit.toml`, square-law constants from single-device sweeps (committed) |
+| Size | `urban-sizer size ldo` | `design/ldo.toml`, every W, L, finger count, current, resistor and capacitor |
+| Render | `urban-sizer emit ldo` | `xschem/*.sch` and `*.sym`, `layout/ldo.tcl` (committed, generated) |
+| Netlist | `urban-sizer netlist ldo` | `build/ldo.spice`, xschem's netlist of the schematics |
+| Layout | `urban-sizer layout ldo` | `build/ldo.gds`, drawn by Magic from the layout script |
+| Quick check | `urban-sizer check ldo` | typical-corner figures beside the sizer's predictions |
+
+The kit fit is not part of `make ldo`, because its result is committed and changes only with the kit.
+
+## Sign-off
+
+The sign-off is the `signoff` command, a tool the project needs but does not write. `signoff run signoff/ldo.toml` runs DRC, LVS, extraction, every bench at every corner and mismatch sample on the extracted netlist, and the planted faults. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every open item of the specification with its reason.
+
+`.ci/run` installs what it uses, runs the tests, builds every view from source, runs `signoff run` on each configuration, and prints the open items and the time of each run.
+
+## Packages
+
+The package runs on Python 3.11 with numpy, scipy, spicelib and jinja2, all served by PyPI.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `urban_sizer/` | the package: limits, kit fit, equations, sizer, rendering, ngspice runner, command line |
+| `templates/` | Jinja2 templates of the schematics and the Magic layout script |
+| `design/` | the design points and the kit fit (generated, committed) |
+| `xschem/` | the rendered schematics and symbols (generated, committed) |
+| `layout/` | the layout library and the rendered layout script |
+| `benches/` | the ngspice decks that the sign-off runs |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | pytest, with inputs in `tests/cases` and planted faults in `tests/faults` |
+| `doc/` | design notes and the design review table |
