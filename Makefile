@@ -6,6 +6,9 @@ BUILD := build
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+# Run the package from this tree, so a planted fault in a copy of the project is what gets built.
+SIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m urban_sizer.cli
+
 .PHONY: ldo install kit size emit netlist layout check test signoff rendered clean
 
 ldo: install size emit netlist layout check
@@ -14,27 +17,27 @@ install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
 
 kit:
-	urban-sizer kit
+	$(SIZER) kit
 
 size:
-	urban-sizer size $(BLOCK)
+	$(SIZER) size $(BLOCK)
 
 emit:
-	urban-sizer emit $(BLOCK)
+	$(SIZER) emit $(BLOCK)
 
 netlist:
-	urban-sizer netlist $(BLOCK)
+	$(SIZER) netlist $(BLOCK)
 
 layout:
-	urban-sizer layout $(BLOCK)
+	$(SIZER) layout $(BLOCK)
 
 check:
-	urban-sizer check $(BLOCK)
+	$(SIZER) check $(BLOCK)
 
 # Fresh copies of the committed design point and renders, for the sign-off's rebuilt check.
 rendered:
-	urban-sizer size $(BLOCK) --out $(BUILD)/rendered/design/$(BLOCK).toml
-	urban-sizer emit $(BLOCK) --design $(BUILD)/rendered/design/$(BLOCK).toml --out $(BUILD)/rendered
+	$(SIZER) size $(BLOCK) --out $(BUILD)/rendered/design/$(BLOCK).toml
+	$(SIZER) emit $(BLOCK) --design $(BUILD)/rendered/design/$(BLOCK).toml --out $(BUILD)/rendered
 
 test:
 	$(PYTHON) -m pytest -q

@@ -15,18 +15,18 @@ set num_threads=1
 
 * line at the least and the greatest load
 alter @vset[dc] = 0.1m
-dc Vin 1.5 3.6 0.05
+dc Vin 1.5 3.6 0.1
 let line_light = vecmax(abs(v(vout) - 1.2))
 alter @vset[dc] = 20m
-dc Vin 1.5 3.6 0.05
+dc Vin 1.5 3.6 0.1
 let line_full = vecmax(abs(v(vout) - 1.2))
 
 * load at both ends of the line
 alter @vin[dc] = 1.5
-dc Vset 0.1m 20m 0.1m
+dc Vset 0.1m 20m 0.995m
 let load_low = vecmax(abs(v(vout) - 1.2))
 alter @vin[dc] = 3.6
-dc Vset 0.1m 20m 0.1m
+dc Vset 0.1m 20m 0.995m
 let load_high = vecmax(abs(v(vout) - 1.2))
 
 let worst = dc1.line_light

@@ -27,7 +27,8 @@ def deck(netlist: Path) -> str:
         "set filetype=binary",
         "op",
         "let iq_ua = 1e6 * (-i(Vin) - 0.1m)",
-        "print iq_ua v(vout)",
+        "let vout_v = v(vout)",
+        "print iq_ua vout_v",
         "alter @iload[dc] = 20m",
         "dc Vin 1.5 1.0 -0.005",
         "write dropout.raw v(vin) v(vout)",
@@ -55,13 +56,13 @@ def dropout_mv(vin: np.ndarray, vout: np.ndarray) -> float:
 def run(block: str, point: dict) -> list[str]:
     if not NETLIST.is_file():
         raise sim.SimulationError(f"{NETLIST} is missing; run `urban-sizer netlist {block}`")
-    figures, folder = sim.run_in_folder("check/ldo", deck(NETLIST), expect=["iq_ua", "v(vout)"])
+    figures, folder = sim.run_in_folder("check/ldo", deck(NETLIST), expect=["iq_ua", "vout_v"])
     raw = RawRead(str(folder / "dropout.raw"), verbose=False)
     vin = np.real(raw.get_trace("v(vin)").get_wave())
     vout = np.real(raw.get_trace("v(vout)").get_wave())
     predicted = point.get("predicted", {})
     rows = [
-        ("VOUT at 0.1 mA, 3.3 V (V)", predicted.get("vout_v"), figures["v(vout)"]),
+        ("VOUT at 0.1 mA, 3.3 V (V)", predicted.get("vout_v"), figures["vout_v"]),
         ("quiescent current (uA)", predicted.get("iq_ua"), figures["iq_ua"]),
         ("dropout at 20 mA (mV)", predicted.get("dropout_mv"), dropout_mv(vin, vout)),
     ]

@@ -31,7 +31,7 @@ def command_emit(arguments) -> None:
     from . import emit
     point = design.load(Path(arguments.design or f"design/{arguments.block}.toml"))
     out = Path(arguments.out) if arguments.out else Path(".")
-    for path in emit.render(arguments.block, point, out):
+    for path in emit.render(arguments.block, point, out, f"design/{arguments.block}.toml"):
         print(f"wrote {path}")
 
 

@@ -10,7 +10,7 @@ import jinja2
 from . import schematic
 from .design import DesignError
 
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+TEMPLATES = Path("templates")
 CELLS = {"ldo": ["ldo_divider", "ldo_core", "ldo"]}
 BUILD = Path("build")
 
