@@ -10,6 +10,9 @@ Resr esr 0 10m
 Vset set 0 0.1m
 Bload vout 0 I = v(set) * min(1, max(v(vout), 0) / 0.2)
 
+* KLU solves the extracted netlist about five times faster than Sparse 1.3.
+.options klu
+
 .control
 set num_threads=1
 

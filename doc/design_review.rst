@@ -39,15 +39,19 @@ stands in ``signoff/pending``.
        VIN reaches the 1.39 V dropout point and the dropout reads 226 to 270 mV.
      - critical
      - A thin-oxide sg13_lv_pmos pair in its own well, and bleeders that mirror a replica of the tail.
-     - The pair is in the first cut. The dropout bench at slow_cold and sf_cold is not built yet
-       (pending ``ldo:spec:dropout``).
+     - ``tests/test_review.py`` runs the dropout bench at slow_cold and sf_cold on the schematic
+       netlist and prints the tail and diode currents at VIN = 1.39 V and the highest VOUT. It also
+       sweeps VIN from 1.2 to 1.5 V at 0.1 and 20 mA at slow_cold. In the run of 24 December 2026
+       the tail kept 2.75 uA of its 4 uA at slow_cold and each diode 0.145 uA of its 0.2 uA, and VOUT
+       never rose above 1.2 V.
    * - 4
      - A saturated replica current limit reads 1.55 to 1.87 times the pass current and trips inside
        the dropout measurement at slow_hot.
      - major
      - No replica limit. The driver's sink clamp sets the short-circuit current.
-     - The first cut has no replica limit. The dropout run at slow_hot and fs_hot and the
-       short-circuit run are not built yet (pending ``ldo:spec:dropout``).
+     - The first cut has no replica limit. The sign-off's dropout row runs at slow_hot and fs_hot
+       on the extracted netlist. The short-circuit run is not built yet (pending
+       ``ldo:spec:phase_margin``, whose issue carries it).
    * - 5
      - Start-up charged 100 nF through the current limit with 5% margin, and the saturated amplifier
        then recovered late with VOUT about 10% high.
@@ -73,14 +77,17 @@ stands in ``signoff/pending``.
      - major
      - A 100 us start-up, each bench's measured time in the CI time table, and a total under
        45 minutes on 2 cores.
-     - CI prints the wall time of each sign-off run. The per-bench time table is not built yet.
+     - CI prints the wall time of each sign-off run, and ``doc/ci_time.md`` keeps each bench's
+       time and the total that the locked rows and faults imply on 2 cores.
    * - 9
      - The quarter-width fault at slow_hot drove VOUT below ground through an ideal sink, the
        dropout measure found nothing and ngspice voided the run.
      - minor
      - The dropout sink folds back below 0.2 V, and where VOUT never regulated the bench prints
        1.5 V - VOUT(1.5 V).
-     - Not built yet: the quarter-width fault and the 900 um case (pending ``ldo:spec:dropout``).
+     - The fault ``pass_quarter_width`` must fail ``spec:dropout``, and in the sign-off run of
+       24 December 2026 it read 270 to 1,374 mV with no voided run. ``tests/test_review.py`` puts the
+       pass device at 900 um (``tests/cases/pass_900um.toml``) and reads 1,442 mV at slow_hot.
    * - 10
      - The amplifier gain was taken at the gate, after the driver, which would pass 60 dB with an
        amplifier of a few dB.

@@ -70,27 +70,27 @@ pr::device RZERO12 rppd {w 0.5 l 57.36} {p rzero_11 m d_ref b VSS}
 
 pr::device MDRIVE sg13_hv_nmos {w 19.6 l 0.5 ng 2} {d xd g ea_out s VSS b VSS}
 pr::device MCASCODE sg13_hv_nmos {w 12.6 l 0.5 ng 1} {d gate g EN s xd b VSS}
-pr::device MGATE_DIODE sg13_hv_pmos {w 30.0 l 0.45 ng 3} {d gate g gate s VIN b VIN}
+pr::device MGATE_DIODE sg13_hv_pmos {w 30.0 l 0.45 ng 1} {d gate g gate s VIN b VIN}
 pr::device RGATE1 rppd {w 0.5 l 58.97} {p gate m VIN b VSS}
 pr::device MGATE_OFF sg13_hv_pmos {w 2.0 l 0.45 ng 1} {d gate g en_hv s VIN b VIN}
 pr::device MEA_OFF sg13_hv_nmos {w 1.0 l 0.45 ng 1} {d ea_out g enb s VSS b VSS}
 
-pr::device MPASS1 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS2 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS3 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS4 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS5 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS6 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS7 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS8 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS9 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS10 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS11 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS12 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS13 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS14 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS15 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
-pr::device MPASS16 sg13_hv_pmos {w 500.0 l 0.45 ng 50} {d VOUT g gate s VIN b VIN}
+pr::device MPASS1 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS2 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS3 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS4 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS5 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS6 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS7 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS8 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS9 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS10 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS11 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS12 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS13 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS14 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS15 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS16 sg13_hv_pmos {w 500.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
 
 pr::device MRAMP_TAIL sg13_hv_pmos {w 0.5 l 6.0 ng 1} {d csq g pb s VIN b VIN}
 pr::device MRAMP_REF sg13_lv_pmos {w 8.0 l 8.0 ng 1} {d rq g VREF s csq b csq}

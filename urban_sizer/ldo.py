@@ -38,7 +38,7 @@ CHOICES = {
     "gate_conductance": 33e-6,
     "gate_ratio": 266.7,
     "driver": {"l_um": 0.5, "overdrive": 0.25, "clamp_margin": 1.5, "cascode_headroom": 0.15},
-    "pass": {"w_um": 8000.0, "units": 16, "finger_um": 10.0, "l_um": 0.45, "width_margin": 1.5},
+    "pass": {"w_um": 8000.0, "units": 16, "finger_um": 50.0, "l_um": 0.45, "width_margin": 1.5},
     "wiring_mv": 20.0,
     "shifter_pull_up": 1.2e-6,
     "ramp": {"time": 25e-6, "tail_w_um": 0.5, "tail_l_um": 6.0, "pair_w_um": 8.0, "pair_l_um": 8.0,

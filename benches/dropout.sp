@@ -1,0 +1,50 @@
+dropout: VIN falling from 1.5 to 1.0 V at 20 mA
+Xdut vin 0 vout vout vref en ldo
+Vin vin 0 {vdd}
+Vref vref 0 0.6
+Ven en 0 1.2
+Cout vout esr 100n
+Resr esr 0 10m
+
+* The sink folds back below 0.2 V, so a starved pass device still gives a solution.
+Bload vout 0 I = 20m * min(1, max(v(vout), 0) / 0.2)
+
+* KLU solves the extracted netlist about five times faster than Sparse 1.3.
+.options klu
+
+.control
+set num_threads=1
+dc Vin 1.5 1.0 -0.005
+let vin_v = v(vin)
+let vout_v = v(vout)
+let points = length(vout_v)
+let start = vout_v[0]
+let limit = 0.99 * start
+
+* first point 1% below the start
+let index = 0
+let found = -1
+while index < points
+  if found < 0
+    if vout_v[index] < limit
+      let found = index
+    end
+  end
+  let index = index + 1
+end
+
+* Where VOUT never regulated, or never fell, the dropout is 1.5 V less VOUT at 1.5 V.
+let dropout = vin_v[0] - start
+if start >= 0.99 * 1.2
+  if found > 0
+    let before = found - 1
+    let fraction = (vout_v[before] - limit) / (vout_v[before] - vout_v[found])
+    let vin_cross = vin_v[before] + fraction * (vin_v[found] - vin_v[before])
+    let dropout = vin_cross - limit
+  end
+end
+let dropout_mv = 1000 * dropout
+let vout_peak_error_pct = 100 * (vecmax(vout_v) - 1.2) / 1.2
+print dropout_mv vout_peak_error_pct
+.endc
+.end

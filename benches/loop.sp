@@ -1,0 +1,66 @@
+loop: loop gain by Middlebrook's double injection between VOUT and VSENSE
+Xdut vin 0 vout vsense vref en ldo
+Vin vin 0 {vdd}
+Vref vref 0 0.6
+Ven en 0 1.2
+Cout vout esr 100n
+Resr esr 0 10m
+Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
+
+* The probe: VSENSE = VOUT + Vprobe, and Iprobe into VSENSE.
+Vprobe vsense vout dc 0 ac 1
+Iprobe 0 vsense dc 0 ac 0
+
+* KLU solves the extracted netlist about five times faster than Sparse 1.3.
+.options klu
+
+.control
+set num_threads=1
+
+* voltage injection, then current injection
+ac dec 10 1m 100meg
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 10 1m 100meg
+
+* Tv = -v(vout)/v(vsense); Ti = i into the VOUT side over i into the VSENSE side.
+let tv = -ac1.v(vout) / ac1.v(vsense)
+let ti = i(Vprobe) / (1 - i(Vprobe))
+let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+let gain_db = db(loop_gain)
+let phase_deg = 180 / pi * cph(loop_gain)
+let hertz = real(frequency)
+
+* first crossing of 0 dB from above, interpolated on log frequency
+let points = length(gain_db)
+let index = 1
+let found = -1
+while index < points
+  if found < 0
+    if gain_db[index - 1] >= 0
+      if gain_db[index] < 0
+        let found = index
+      end
+    end
+  end
+  let index = index + 1
+end
+
+* No crossing means no loop gain to speak of, or none that falls in range: both fail.
+let pm_deg = 0
+let crossover_hz = 0
+if found > 0
+  let before = found - 1
+  let fraction = gain_db[before] / (gain_db[before] - gain_db[found])
+  let crossover_hz = exp(ln(hertz[before]) + fraction * (ln(hertz[found]) - ln(hertz[before])))
+  let pm_deg = 180 + phase_deg[before] + fraction * (phase_deg[found] - phase_deg[before])
+end
+
+* amplifier gain at the lowest frequency, from its differential input to ea_out
+let ea_input = ac1.v(xdut.ref_ramp) - ac1.v(xdut.fb)
+let ea_gain_db = db(ac1.v(xdut.ea_out)[0] / ea_input[0])
+let gate_over_ea_db = db(ac1.v(xdut.gate)[0] / ac1.v(xdut.ea_out)[0])
+let loop_gain_dc_db = gain_db[0]
+print pm_deg crossover_hz ea_gain_db gate_over_ea_db loop_gain_dc_db
+.endc
+.end

@@ -1,0 +1,27 @@
+quiescent: VIN current less the load current
+Xdut vin 0 vout vout vref en ldo
+Vin vin 0 {vdd}
+Vref vref 0 0.6
+Ven en 0 1.2
+Cout vout esr 100n
+Resr esr 0 10m
+
+* The load is metered, and folds back below 0.2 V like the other benches' loads.
+Vset set 0 0.1m
+Vmeter vout load 0
+Bload load 0 I = v(set) * min(1, max(v(load), 0) / 0.2)
+
+* KLU solves the extracted netlist about five times faster than Sparse 1.3.
+.options klu
+
+.control
+set num_threads=1
+op
+let light = 1e6 * (-i(Vin) - i(Vmeter))
+alter @vset[dc] = 20m
+op
+let ignd_full_ua = 1e6 * (-i(Vin) - i(Vmeter))
+let iq_ua = op1.light
+print iq_ua ignd_full_ua
+.endc
+.end

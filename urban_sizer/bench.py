@@ -1,0 +1,35 @@
+"""Sign-off bench decks run on a schematic netlist at one corner, for studies and tests."""
+
+from pathlib import Path
+
+from . import sim
+from .limits import Corner
+
+BENCHES = Path("benches")
+
+
+def deck(bench: Path, netlist: Path, corner: Corner, params: dict | None = None, extra: list[str] | None = None) -> str:
+    """The bench with the corner's models, temperature and parameters in front, and extra lines before .end."""
+    if not bench.is_file():
+        raise sim.SimulationError(f"{bench}: no such bench")
+    if not netlist.is_file():
+        raise sim.SimulationError(f"{netlist}: no such netlist")
+    title, *body = bench.read_text().splitlines()
+    values = {"vdd": corner.vdd, **corner.params, **(params or {})}
+    header = [
+        title,
+        sim.corner_libraries(corner.process, corner.res, corner.cap),
+        f".include {netlist.resolve()}",
+        f".temp {corner.temp:g}",
+        *(f".param {name}={value}" for name, value in values.items()),
+    ]
+    if extra:
+        end = max(index for index, line in enumerate(body) if line.strip().lower() == ".endc")
+        body = body[:end] + extra + body[end:]
+    return "\n".join(header + body) + "\n"
+
+
+def run(name: str, bench: str, netlist: Path, corner: Corner, expect: list[str],
+        params: dict | None = None, extra: list[str] | None = None) -> dict[str, float]:
+    text = deck(BENCHES / f"{bench}.sp", netlist, corner, params, extra)
+    return sim.run(f"{name}/{corner.name}", text, expect)

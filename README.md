@@ -28,6 +28,16 @@ The kit fit is not part of `make ldo`, because its result is committed and chang
 
 The sign-off is the `signoff` command, a tool the project needs but does not write. `signoff run signoff/ldo.toml` runs DRC, LVS, extraction, every bench at every corner and mismatch sample on the extracted netlist, and the planted faults. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every open item of the specification with its reason.
 
+The benches in `benches/` are plain ngspice decks that the sign-off runs on the extracted netlist at every corner of the specification.
+
+| Bench | Figures | What it does |
+|---|---|---|
+| line_load | vout_error_pct | VIN from 1.5 to 3.6 V at 0.1 and 20 mA, and the load at both ends of VIN |
+| dropout | dropout_mv, vout_peak_error_pct | VIN from 1.5 down to 1.0 V at 20 mA into a sink that folds back below 0.2 V |
+| quiescent | iq_ua, ignd_full_ua | VIN current less the load current at 0.1 and 20 mA |
+
+Every load folds back below 0.2 V, so a starved pass device gives a failing number and not a voided run. The tests in `tests/test_benches.py` run each bench on a toy regulator whose figures follow from a hand calculation, and `tests/test_review.py` runs the design review's headroom and starved-pass cases on the schematic netlist.
+
 `.ci/run` installs what it uses, runs the tests, builds every view from source, runs `signoff run` on each configuration, and prints the open items and the time of each run.
 
 ## Packages
@@ -44,6 +54,7 @@ The package runs on Python 3.11 with numpy, scipy, spicelib and jinja2, all serv
 | `xschem/` | the rendered schematics and symbols (generated, committed) |
 | `layout/` | the layout library and the rendered layout script |
 | `benches/` | the ngspice decks that the sign-off runs |
+| `studies/` | ngspice decks of the design review's own runs, outside the sign-off |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest, with inputs in `tests/cases` and planted faults in `tests/faults` |
 | `doc/` | design notes and the design review table |
