@@ -23,17 +23,23 @@ stands in ``signoff/pending``.
      - Current-mode driver. A PMOS diode of 1/N of the pass width shares the gate, so the gate
        impedance is 1/gm of the diode and the gate follows VIN. An rppd resistor from the gate to VIN
        holds the light-load gate pole up.
-     - Built in the first cut of the regulator. The loop bench at 0.1 and 20 mA and the line_load
-       print of VIN - v(gate) at fast_hot are not built yet (pending ``ldo:spec:phase_margin``).
+     - The sign-off's phase_margin row on the extracted netlist at every corner, both supplies and five
+       loads. ``tests/test_review_loop.py`` prints VIN - v(gate) at fast_hot and 0.1 mA (0.29 V at
+       1.5 V and 0.28 V at 3.6 V on the schematic) and v(gate)/v(ea_out) beside the loop figures.
    * - 2
      - PSRR of -50 dB at 10 kHz, slow_hot, VIN 1.5 V and 20 mA needs a loop gain of 150 at 10 kHz and
        a 1.5 to 2 MHz crossover, while the FB node and the bled diode nodes sit at 2 to 14 MHz, so the
        phase margin at 3.6 V, 20 mA and slow_cold fails.
      - critical
-     - The sizer keeps the full pole list and solves PSRR and phase margin together. The FB pole is
-       lifted by a feed-forward capacitor across R1.
-     - Not built yet: the psrr and loop benches, the pole model and its test against an AC run
-       (pending ``ldo:spec:psrr_10k`` and ``ldo:spec:phase_margin``).
+     - The sizer's pole model solves PSRR and phase margin together, with the wiring capacitance of
+       the layout. The FB pole is lifted by a feed-forward capacitor across R1. The extracted layout
+       put 100 to 200 fF of wiring on each amplifier node, which cost 30 deg of margin at 20 mA, so a
+       300 Ohm resistor now degenerates the driver and lowers the 20 mA crossover, and the PI zero
+       moved to 25 kHz.
+     - The sign-off's phase_margin and psrr_10k rows, and ``tests/test_review_loop.py`` at slow_hot,
+       slow_cold and sf_cold with the AC run of v(fb)/v(vsense). The phase margin is met. PSRR at
+       1.5 V stays open (pending ``ldo:spec:psrr_10k``), and the three PSRR attempt reports record
+       why.
    * - 3
      - An hv PMOS input pair needs 0.69 to 0.77 V of VSG at slow_cold, so the tail starves before
        VIN reaches the 1.39 V dropout point and the dropout reads 226 to 270 mV.
@@ -50,8 +56,9 @@ stands in ``signoff/pending``.
      - major
      - No replica limit. The driver's sink clamp sets the short-circuit current.
      - The first cut has no replica limit. The sign-off's dropout row runs at slow_hot and fs_hot
-       on the extracted netlist. The short-circuit run is not built yet (pending
-       ``ldo:spec:phase_margin``, whose issue carries it).
+       on the extracted netlist. ``tests/test_review_loop.py`` holds VOUT at 0 V at fast_cold and
+       reads 102.8 mA, twice the 52 mA that N times the planned clamp gives, because the cascode
+       clamp is sized at slow_hot only (pending as a failing test).
    * - 5
      - Start-up charged 100 nF through the current limit with 5% margin, and the saturated amplifier
        then recovered late with VOUT about 10% high.
@@ -77,8 +84,8 @@ stands in ``signoff/pending``.
      - major
      - A 100 us start-up, each bench's measured time in the CI time table, and a total under
        45 minutes on 2 cores.
-     - CI prints the wall time of each sign-off run, and ``doc/ci_time.md`` keeps each bench's
-       time and the total that the locked rows and faults imply on 2 cores.
+     - CI prints the wall time of each sign-off run. The CI time note keeps each bench's time and the
+       total that the locked rows and faults imply on 2 cores.
    * - 9
      - The quarter-width fault at slow_hot drove VOUT below ground through an ideal sink, the
        dropout measure found nothing and ngspice voided the run.
@@ -86,11 +93,48 @@ stands in ``signoff/pending``.
      - The dropout sink folds back below 0.2 V, and where VOUT never regulated the bench prints
        1.5 V - VOUT(1.5 V).
      - The fault ``pass_quarter_width`` must fail ``spec:dropout``, and in the sign-off run of
-       24 December 2026 it read 270 to 1,374 mV with no voided run. ``tests/test_review.py`` puts the
+       24 December 2026 that closed the loop rows it read 1,339 to 1,413 mV with no voided run. ``tests/test_review.py`` puts the
        pass device at 900 um (``tests/cases/pass_900um.toml``) and reads 1,442 mV at slow_hot.
    * - 10
      - The amplifier gain was taken at the gate, after the driver, which would pass 60 dB with an
        amplifier of a few dB.
      - minor
      - ea_gain is taken from the amplifier's differential input to ea_out.
-     - Not built yet: the loop bench (pending ``ldo:spec:ea_gain``).
+     - The loop bench prints ea_gain_db and gate_over_ea_db side by side, and the sign-off's ea_gain
+       row holds it at every corner, supply and load.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found four more cases. Nothing of the trim DAC or
+the trimmed regulator is built yet, so three cases stand as rules in the descriptions of their open
+items in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Case
+     - Status
+   * - 1
+     - The trimmed regulator replaces the fixed divider with the DAC string and so loses the
+       feed-forward capacitor across R1, and no row holds its phase margin.
+     - Not built yet. The open item of the trimmed regulator requires the capacitor from VSENSE to
+       FB inside ldo_core and the loop bench at codes 0, 16 and 31, held to 45 deg.
+   * - 2
+     - A finger-merged netlist may drop the wiring resistance and half the capacitance, so dropout
+       and phase margin could pass in sign-off and fail in silicon.
+     - Already handled. The sign-off simulates Magic's full RC extraction of the layout and no merged
+       netlist. The wiring showed up in it: before the driver was degenerated, dropout at slow_hot rose
+       from 101 mV on the schematic to 129 mV, and the phase margin at 20 mA fell by 30 deg.
+   * - 3
+     - A DAC with its decoder reversed keeps its DNL and monotonic rows and can pass a start-up at
+       code 16.
+     - Not built yet. The open item of the trim DAC requires the tap ratios at codes 0 and 31 against
+       their design values, and that of the trimmed regulator a start-up at code 24.
+   * - 4
+     - A trim write while the regulator is enabled has no defined effect, and each plausible reading
+       passes the start-up bench.
+     - Not built yet. The open item of the trimmed regulator requires that, while enabled, the code
+       moves one LSB per step toward the register value in either direction, tested in Icarus.

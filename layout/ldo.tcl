@@ -55,20 +55,23 @@ pr::device CMILLER1 cap_cmim {w 50.0 l 50.0} {t ea_out b mz}
 pr::device CMILLER2 cap_cmim {w 50.0 l 50.0} {t ea_out b mz}
 pr::device CMILLER3 cap_cmim {w 50.0 l 50.0} {t ea_out b mz}
 pr::device CMILLER4 cap_cmim {w 50.0 l 50.0} {t ea_out b mz}
-pr::device RZERO1 rppd {w 0.5 l 57.36} {p mz m rzero_1 b VSS}
-pr::device RZERO2 rppd {w 0.5 l 57.36} {p rzero_1 m rzero_2 b VSS}
-pr::device RZERO3 rppd {w 0.5 l 57.36} {p rzero_2 m rzero_3 b VSS}
-pr::device RZERO4 rppd {w 0.5 l 57.36} {p rzero_3 m rzero_4 b VSS}
-pr::device RZERO5 rppd {w 0.5 l 57.36} {p rzero_4 m rzero_5 b VSS}
-pr::device RZERO6 rppd {w 0.5 l 57.36} {p rzero_5 m rzero_6 b VSS}
-pr::device RZERO7 rppd {w 0.5 l 57.36} {p rzero_6 m rzero_7 b VSS}
-pr::device RZERO8 rppd {w 0.5 l 57.36} {p rzero_7 m rzero_8 b VSS}
-pr::device RZERO9 rppd {w 0.5 l 57.36} {p rzero_8 m rzero_9 b VSS}
-pr::device RZERO10 rppd {w 0.5 l 57.36} {p rzero_9 m rzero_10 b VSS}
-pr::device RZERO11 rppd {w 0.5 l 57.36} {p rzero_10 m rzero_11 b VSS}
-pr::device RZERO12 rppd {w 0.5 l 57.36} {p rzero_11 m d_ref b VSS}
+pr::device RZERO1 rppd {w 0.5 l 59.0} {p mz m rzero_1 b VSS}
+pr::device RZERO2 rppd {w 0.5 l 59.0} {p rzero_1 m rzero_2 b VSS}
+pr::device RZERO3 rppd {w 0.5 l 59.0} {p rzero_2 m rzero_3 b VSS}
+pr::device RZERO4 rppd {w 0.5 l 59.0} {p rzero_3 m rzero_4 b VSS}
+pr::device RZERO5 rppd {w 0.5 l 59.0} {p rzero_4 m rzero_5 b VSS}
+pr::device RZERO6 rppd {w 0.5 l 59.0} {p rzero_5 m rzero_6 b VSS}
+pr::device RZERO7 rppd {w 0.5 l 59.0} {p rzero_6 m rzero_7 b VSS}
+pr::device RZERO8 rppd {w 0.5 l 59.0} {p rzero_7 m rzero_8 b VSS}
+pr::device RZERO9 rppd {w 0.5 l 59.0} {p rzero_8 m rzero_9 b VSS}
+pr::device RZERO10 rppd {w 0.5 l 59.0} {p rzero_9 m rzero_10 b VSS}
+pr::device RZERO11 rppd {w 0.5 l 59.0} {p rzero_10 m rzero_11 b VSS}
+pr::device RZERO12 rppd {w 0.5 l 59.0} {p rzero_11 m rzero_12 b VSS}
+pr::device RZERO13 rppd {w 0.5 l 59.0} {p rzero_12 m rzero_13 b VSS}
+pr::device RZERO14 rppd {w 0.5 l 59.0} {p rzero_13 m d_ref b VSS}
 
-pr::device MDRIVE sg13_hv_nmos {w 19.6 l 0.5 ng 2} {d xd g ea_out s VSS b VSS}
+pr::device MDRIVE sg13_hv_nmos {w 19.6 l 0.5 ng 2} {d xd g ea_out s xs b VSS}
+pr::device RDRIVE1 rppd {w 2.0 l 2.31} {p xs m VSS b VSS}
 pr::device MCASCODE sg13_hv_nmos {w 12.6 l 0.5 ng 1} {d gate g EN s xd b VSS}
 pr::device MGATE_DIODE sg13_hv_pmos {w 30.0 l 0.45 ng 1} {d gate g gate s VIN b VIN}
 pr::device RGATE1 rppd {w 0.5 l 58.97} {p gate m VIN b VSS}
@@ -150,7 +153,7 @@ pr::row {MPASS13 MPASS14 MPASS15 MPASS16}
 pr::row {TIE_VSS1 TIE_VIN1 MBIAS_DIODE MBIAS_SOURCE MBIAS_FOLLOWER MBIAS_NMOS MSTART MBIAS_OFF MSHIFT_N MSHIFT_P MINV_P MINV_N MRAMP_TAIL MRAMP_REF MRAMP_OUT MRAMP_DIODE MRAMP_MIRROR MRAMP_RESET} -narrow
 pr::row {TIE_VSS2 TIE_VIN2 MTAIL MIN_REF MIN_FB MLOAD_REF MLOAD_FB MREPLICA_TAIL MREPLICA_IN MREPLICA_DIODE MSINK MSINK_CASCODE MFOLD_N MFOLD_CASCODE MFOLD_DIODE MSOURCE MDRIVE MCASCODE MGATE_DIODE MGATE_OFF MEA_OFF} -narrow
 pr::row {TIE_VSS3 TIE_VIN3 MBLEED_REF MBLEED_FB} -narrow
-pr::row {RDEGEN_REF1 RDEGEN_REF2 RDEGEN_FB1 RDEGEN_FB2 RGATE1 RBIAS1 RBIAS2 RBIAS3 RBIAS4 RBIAS5 RBIAS6 RBIAS7 RBIAS8 RBIAS9 RBIAS10 RBIAS11 RBIAS12 RBIAS13 RZERO1 RZERO2 RZERO3 RZERO4 RZERO5 RZERO6 RZERO7 RZERO8 RZERO9 RZERO10 RZERO11 RZERO12 RDUMMY_LEFT1 RTOP1 RTOP2 RTOP3 RTOP4 RTOP5 RTOP6 RTOP7 RTOP8 RTOP9 RTOP10 RTOP11 RTOP12 RTOP13 RTOP14 RTOP15 RTOP16 RBOTTOM1 RBOTTOM2 RBOTTOM3 RBOTTOM4 RBOTTOM5 RBOTTOM6 RBOTTOM7 RBOTTOM8 RBOTTOM9 RBOTTOM10 RBOTTOM11 RBOTTOM12 RBOTTOM13 RBOTTOM14 RBOTTOM15 RBOTTOM16 RDUMMY_RIGHT1} -narrow
+pr::row {RDEGEN_REF1 RDEGEN_REF2 RDEGEN_FB1 RDEGEN_FB2 RGATE1 RDRIVE1 RBIAS1 RBIAS2 RBIAS3 RBIAS4 RBIAS5 RBIAS6 RBIAS7 RBIAS8 RBIAS9 RBIAS10 RBIAS11 RBIAS12 RBIAS13 RZERO1 RZERO2 RZERO3 RZERO4 RZERO5 RZERO6 RZERO7 RZERO8 RZERO9 RZERO10 RZERO11 RZERO12 RZERO13 RZERO14 RDUMMY_LEFT1 RTOP1 RTOP2 RTOP3 RTOP4 RTOP5 RTOP6 RTOP7 RTOP8 RTOP9 RTOP10 RTOP11 RTOP12 RTOP13 RTOP14 RTOP15 RTOP16 RBOTTOM1 RBOTTOM2 RBOTTOM3 RBOTTOM4 RBOTTOM5 RBOTTOM6 RBOTTOM7 RBOTTOM8 RBOTTOM9 RBOTTOM10 RBOTTOM11 RBOTTOM12 RBOTTOM13 RBOTTOM14 RBOTTOM15 RBOTTOM16 RDUMMY_RIGHT1} -narrow
 pr::row {CFEEDFORWARD1 CRAMP1 CMILLER1 CMILLER2 CMILLER3 CMILLER4} -narrow
 
 pr::width VIN 20.0

@@ -34,3 +34,27 @@ def test_flat_output_fails():
     vin = np.linspace(1.5, 1.0, 11)
     with pytest.raises(sim.SimulationError):
         check.dropout_mv(vin, np.full(11, 1.2))
+
+
+LOOP = {"pm_deg": 70.8, "crossover_hz": 1.94e6, "ea_gain_db": 79.9, "gate_over_ea_db": 3.5}
+
+
+def test_loop_figures_pass_through():
+    assert check.loop_figures(dict(LOOP)) == LOOP
+
+
+def test_loop_with_the_least_crossover_is_read():
+    assert check.loop_figures(dict(LOOP, crossover_hz=1e-3))["pm_deg"] == 70.8
+
+
+def test_loop_without_a_crossover_fails():
+    with pytest.raises(sim.SimulationError):
+        check.loop_figures(dict(LOOP, crossover_hz=0.0, pm_deg=0.0))
+
+
+@pytest.mark.parametrize("key", ["pm_deg", "crossover_hz", "ea_gain_db"])
+def test_loop_missing_a_figure_fails(key):
+    figures = dict(LOOP)
+    del figures[key]
+    with pytest.raises(sim.SimulationError, match=key):
+        check.loop_figures(figures)

@@ -94,3 +94,11 @@ def test_fingers_sit_on_the_grid(specification, fit):
     for name, device in point["devices"].items():
         finger = device["w_um"] / device["ng"]
         assert abs(finger * 100 - round(finger * 100)) < 1e-6, name
+
+
+def test_numpy_numbers_store_as_plain_numbers(tmp_path):
+    import numpy as np
+    from urban_sizer import design
+    path = tmp_path / "point.toml"
+    design.write({"predicted": {"pm_deg": np.float64(72.94)}}, path, "test point")
+    assert design.load(path)["predicted"]["pm_deg"] == 72.94

@@ -5,9 +5,11 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from . import sim
+from . import bench, kit, limits, poles, sim
 
 NETLIST = Path("build/ldo.spice")
+LIMITS = Path("signoff/ldo.limits.toml")
+LOOP_POINTS = [(3.6, 20e-3), (3.6, 0.1e-3)]
 
 
 def deck(netlist: Path) -> str:
@@ -53,6 +55,36 @@ def dropout_mv(vin: np.ndarray, vout: np.ndarray) -> float:
     return 1000.0 * (crossing_vin - 0.99 * vout[0])
 
 
+def loop_figures(figures: dict[str, float]) -> dict[str, float]:
+    """The loop bench's figures, refused where it found no crossover and printed its zero fallback."""
+    missing = [key for key in ("pm_deg", "crossover_hz", "ea_gain_db") if key not in figures]
+    if missing:
+        raise sim.SimulationError(f"the loop bench printed no {', '.join(missing)}")
+    if not figures["crossover_hz"] > 0:
+        raise sim.SimulationError("the loop gain never fell through 0 dB, so the loop bench has no phase margin")
+    return figures
+
+
+def loop_rows(point: dict, netlist: Path) -> list[tuple[str, float, float]]:
+    """Amplifier gain, phase margin and crossover beside the pole model's, at the typical corner."""
+    corner = limits.load(LIMITS).corner("typical")
+    key = f"{corner.process}_{corner.temp:g}"
+    fit = kit.load()
+    rows = []
+    for supply, load in LOOP_POINTS:
+        where = f"{supply:g} V, {load * 1e3:g} mA"
+        figures = loop_figures(bench.run(f"check/loop_{supply:g}_{load * 1e3:g}", "loop", netlist, corner,
+                                         ["pm_deg", "crossover_hz", "ea_gain_db"],
+                                         params={"vdd": supply, "iload": load}))
+        predicted = poles.predict(point, fit, key, supply, load)
+        rows += [
+            (f"ea gain at {where} (dB)", predicted.ea_gain_db, figures["ea_gain_db"]),
+            (f"phase margin at {where} (deg)", predicted.pm_deg, figures["pm_deg"]),
+            (f"crossover at {where} (kHz)", predicted.crossover_hz / 1e3, figures["crossover_hz"] / 1e3),
+        ]
+    return rows
+
+
 def run(block: str, point: dict) -> list[str]:
     if not NETLIST.is_file():
         raise sim.SimulationError(f"{NETLIST} is missing; run `urban-sizer netlist {block}`")
@@ -65,9 +97,10 @@ def run(block: str, point: dict) -> list[str]:
         ("VOUT at 0.1 mA, 3.3 V (V)", predicted.get("vout_v"), figures["vout_v"]),
         ("quiescent current (uA)", predicted.get("iq_ua"), figures["iq_ua"]),
         ("dropout at 20 mA (mV)", predicted.get("dropout_mv"), dropout_mv(vin, vout)),
+        *loop_rows(point, NETLIST),
     ]
-    lines = [f"{'figure at tt, 27 C':32} {'predicted':>10} {'simulated':>10}"]
+    lines = [f"{'figure at tt, 27 C':36} {'predicted':>10} {'simulated':>10}"]
     for name, expected, simulated in rows:
         shown = f"{expected:10.4g}" if expected is not None else f"{'-':>10}"
-        lines.append(f"{name:32} {shown} {simulated:10.4g}")
+        lines.append(f"{name:36} {shown} {simulated:10.4g}")
     return lines

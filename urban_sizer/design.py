@@ -17,6 +17,7 @@ def _value(value) -> str:
     if isinstance(value, float):
         if not math.isfinite(value):
             raise DesignError(f"cannot store the number {value}")
+        value = float(value)
         return repr(round(value, 6)) if abs(value) >= 1e-3 or value == 0 else f"{value:.6g}"
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
@@ -46,8 +47,10 @@ def dumps(point: dict, header: str) -> str:
 
 def write(point: dict, path: Path, header: str) -> None:
     text = dumps(point, header)
-    if tomllib.loads(text) is None:
-        raise DesignError("design point did not survive a round trip")
+    try:
+        tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"design point did not survive a round trip ({error})") from None
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 

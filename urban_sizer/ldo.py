@@ -34,10 +34,13 @@ CHOICES = {
     "second_stage_overdrive": 0.175,
     "cascode": {"w_um": 4.0, "l_um": 1.0},
     "miller_pf": 15.0,
-    "pi_zero_hz": 30e3,
+    "pi_zero_hz": 25e3,
     "gate_conductance": 33e-6,
     "gate_ratio": 266.7,
-    "driver": {"l_um": 0.5, "overdrive": 0.25, "clamp_margin": 1.5, "cascode_headroom": 0.15},
+    # The driver's source resistor lowers its transconductance at 20 mA, where the crossover would
+    # otherwise reach the poles that the amplifier's wiring capacitance makes.
+    "driver": {"l_um": 0.5, "overdrive": 0.25, "clamp_margin": 1.5, "cascode_headroom": 0.15,
+               "degeneration_ohm": 300.0, "degeneration_w_um": 2.0},
     "pass": {"w_um": 8000.0, "units": 16, "finger_um": 50.0, "l_um": 0.45, "width_margin": 1.5},
     "wiring_mv": 20.0,
     "shifter_pull_up": 1.2e-6,
@@ -193,6 +196,7 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     # Gate driver: the cascode's saturation current at VGS = EN clamps the sink.
     gate_resistor = 1 / choices["gate_conductance"]
     resistors["gate"] = resistor(gate_resistor, 0.5, unit_max)
+    resistors["drive"] = resistor(choices["driver"]["degeneration_ohm"], choices["driver"]["degeneration_w_um"], unit_max)
     diode_w = pass_device["w_total_um"] / choices["gate_ratio"]
     diode_fingers = max(1, round(diode_w / choices["pass"]["finger_um"]))
     devices["gate_diode"] = mos("sg13_hv_pmos", diode_w, choices["pass"]["l_um"], diode_fingers)
@@ -257,7 +261,7 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
 
     dropout = predicted_dropout(typical, pass_device, devices, diode_w, choices, gate_resistor, load_max)
 
-    return {
+    point = {
         "block": {"name": "ldo", "vout_v": VOUT, "vref_v": VREF},
         "currents": {"bias_ua": round(bias * 1e6, 3), "tail_ua": round(tail * 1e6, 3),
                      "second_stage_ua": round(second * 1e6, 3), "sink_dropout_ua": round(sink_needed * 1e6, 2),
@@ -272,6 +276,26 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
         "budget": budget,
         "predicted": {"iq_ua": round(iq, 2), "dropout_mv": round(dropout, 1), "vout_v": VOUT},
     }
+    point["predicted"].update(predicted_loop(point, fit, specification))
+    return point
+
+
+def predicted_loop(point: dict, fit: dict, specification: Limits) -> dict:
+    """The pole model's loop figures at the typical corner, at both supply ends and both load ends."""
+    from . import poles
+
+    supplies = specification.supply_range("psrr_10k")
+    loads = specification.loads("phase_margin")
+    figures = {}
+    for supply in supplies:
+        for load in (loads[0], loads[-1]):
+            prediction = poles.predict(point, fit, TYPICAL, supply, load)
+            where = f"{supply:g}v_{load * 1e3:g}ma".replace(".", "p")
+            figures[f"pm_deg_{where}"] = round(prediction.pm_deg, 1)
+            figures[f"ea_gain_db_{where}"] = round(prediction.ea_gain_db, 1)
+            if load == loads[-1]:
+                figures[f"psrr_10k_db_{where}"] = round(prediction.psrr_10k_db, 1)
+    return figures
 
 
 def predicted_dropout(point: dict, pass_device: dict, devices: dict, diode_w: float, choices: dict,
@@ -306,4 +330,5 @@ def summary(point: dict) -> list[str]:
         f"divider: {point['divider']['units']} units per leg, {point['divider']['leg_kohm']} kOhm per leg",
         f"planned quiescent current: {point['predicted']['iq_ua']} uA",
         f"predicted dropout at typical: {point['predicted']['dropout_mv']} mV",
+        f"predicted phase margin at typical: {min(value for key, value in point['predicted'].items() if key.startswith('pm_deg'))} deg at least",
     ]

@@ -65,7 +65,8 @@
 {{ chain("RZERO", 1, 7, top="mz", bottom="d_ref") }}
 
 {#- gate driver #}
-{{ device("MDRIVE", 0, 8, d="xd", g="EA_OUT", s="VSS", b="VSS") }}
+{{ device("MDRIVE", 0, 8, d="xd", g="EA_OUT", s="xs", b="VSS") }}
+{{ chain("RDRIVE", 6, 8, top="xs", bottom="VSS") }}
 {{ device("MCASCODE", 1, 8, d="GATE", g="EN", s="xd", b="VSS") }}
 {{ device("MGATE_DIODE", 2, 8, d="GATE", g="GATE", s="VIN", b="VIN") }}
 {{ chain("RGATE", 3, 8, top="GATE", bottom="VIN") }}

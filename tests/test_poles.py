@@ -1,0 +1,157 @@
+"""The loop model: its arithmetic against hand results, its inputs, and its figures against the loop bench."""
+
+import copy
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from urban_sizer import bench, design, emit, kit, limits, poles, schematic, sim
+
+SPECIFICATION = limits.load("signoff/ldo.limits.toml")
+POINT = design.load(Path("design/ldo.toml"))
+FIT = kit.load()
+
+
+def integrator_with_pole(frequencies, unity, pole):
+    s = 1j * frequencies
+    return unity / s / (1 + s / pole)
+
+
+def test_margin_of_an_integrator_with_a_pole_at_its_unity_gain():
+    # |T| = 1 where x (1 + x) = 1 for x = (f / fu)^2, so f = 0.786 fu and PM = 90 - atan(0.786) = 51.8 deg.
+    frequencies = np.logspace(2, 8, 3001)
+    crossover, margin = poles.margin(frequencies, integrator_with_pole(frequencies, 1e5, 1e5))
+    ratio = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert crossover == pytest.approx(1e5 * ratio, rel=2e-3)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(ratio)), abs=0.1)
+
+
+def test_margin_of_an_integrator_with_a_far_pole():
+    frequencies = np.logspace(2, 8, 3001)
+    crossover, margin = poles.margin(frequencies, integrator_with_pole(frequencies, 1e4, 1e7))
+    assert crossover == pytest.approx(1e4, rel=2e-3)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(1e-3)), abs=0.1)
+
+
+def test_gain_just_above_one_crosses_and_just_below_does_not():
+    frequencies = np.logspace(0, 6, 601)
+    crossover, _ = poles.margin(frequencies, 1.01 / (1 + 1j * frequencies / 1e3))
+    assert crossover == pytest.approx(1e3 * math.sqrt(1.01**2 - 1), rel=0.01)
+    with pytest.raises(poles.ModelError):
+        poles.margin(frequencies, 0.99 / (1 + 1j * frequencies / 1e3))
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 60.0), (60.0, 30.0)])
+def test_margin_reads_the_first_fall_through_unity(first, second):
+    frequencies = np.array([1e3, 2e3, 3e3, 4e3, 5e3])
+    gains = np.array([2.0, 0.5, 2.0, 0.5, 0.5])
+    phases = np.radians([-180 + first, -180 + first, -180 + second, -180 + second, -180 + second])
+    _, margin = poles.margin(frequencies, gains * np.exp(1j * phases))
+    assert margin == pytest.approx(first)
+
+
+def test_device_follows_the_square_law_in_strong_inversion():
+    fit_point, thermal = poles.corner_constants(FIT, "tt_27")
+    device = poles.device_of(fit_point, thermal, "hv_nmos", 10.0, 1.0)
+    current = device.current(device.vth + 1.0, 0.0, 3.0)
+    assert current == pytest.approx(device.kprime / 2 * 10.0 * 1.0**2, rel=1e-3)
+
+
+def test_device_in_weak_inversion_has_gm_of_current_over_n_vt():
+    fit_point, thermal = poles.corner_constants(FIT, "tt_27")
+    device = poles.device_of(fit_point, thermal, "lv_nmos", 10.0, 1.0)
+    gate = device.gate_for(1e-9, 0.0, 1.0)
+    values = poles.small_signal(device, gate, 0.0, 1.0)
+    assert values.gm == pytest.approx(1e-9 / (poles.SLOPE_FACTOR * thermal), rel=0.01)
+
+
+def test_early_voltage_reads_its_table_and_holds_at_its_edges():
+    assert poles.early_voltage("hv_pmos_short", 0.45, 2.4, 2e-6) == pytest.approx(34.9)
+    assert poles.early_voltage("lv_nmos", 3.0, 0.4, 0.2e-6) == pytest.approx(1.58)
+    assert poles.early_voltage("hv_pmos", 2.0, 5.0, 20e-6) == pytest.approx(386.0)
+
+
+def test_early_voltages_match_the_kit():
+    # One point of each tabulated device at 0.2 uA per square, W = 10 um, tt and 27 C.
+    points = [("hv_pmos", 0.45, 2.4), ("hv_pmos", 2.0, 1.0), ("hv_nmos", 1.0, 0.4), ("lv_nmos", 3.0, 0.4),
+              ("lv_nmos", 16.0, 0.2), ("lv_pmos", 1.0, 1.0)]
+    lines = ["early voltages", sim.corner_libraries("tt"), ".temp 27", "Vg g 0 0", "Egn gn 0 g 0 -1"]
+    saves = []
+    for index, (kind, length, vds) in enumerate(points):
+        sign, gate = (-1, "gn") if kind.endswith("pmos") else (1, "g")
+        lines += [f"Vd{index} d{index} 0 {sign * vds}",
+                  f"X{index} d{index} {gate} 0 0 sg13_{kind} w=10u l={length}u ng=1"]
+        saves += [f"@n.x{index}.nsg13_{kind}[ids]", f"@n.x{index}.nsg13_{kind}[gds]"]
+    lines += [".save " + " ".join(saves), ".control", "set num_threads=1", "dc Vg 0 1.6 0.001",
+              "wrdata sweep.txt " + " ".join(saves), ".endc", ".end", ""]
+    _, folder = sim.run_in_folder("poles/early", "\n".join(lines))
+    data = np.loadtxt(folder / "sweep.txt")
+    for index, (kind, length, vds) in enumerate(points):
+        current, conductance = np.abs(data[:, 4 * index + 1]), np.abs(data[:, 4 * index + 3])
+        measured = np.interp(math.log(0.2e-6 * 10 / length), np.log(current + 1e-30), current / conductance)
+        assert poles.early_voltage(kind, length, vds, 0.2e-6) == pytest.approx(measured, rel=0.05), (kind, length)
+
+
+@pytest.mark.parametrize("corner", ["tt27", "xx_27", "tt_99"])
+def test_unknown_corner_key_fails(corner):
+    with pytest.raises(poles.ModelError):
+        poles.predict(POINT, FIT, corner, 3.6, 20e-3)
+
+
+@pytest.mark.parametrize("path, value", [
+    (("capacitors", "miller"), None),
+    (("resistors", "zero", "kohm"), "353k"),
+    (("divider", "leg_kohm"), -240.0),
+    (("devices", "drive"), None),
+    (("currents", "bias_ua"), True),
+])
+def test_missing_or_garbled_design_point_fails(path, value):
+    point = copy.deepcopy(POINT)
+    table = point
+    for key in path[:-1]:
+        table = table[key]
+    if value is None:
+        del table[path[-1]]
+    else:
+        table[path[-1]] = value
+    with pytest.raises(poles.ModelError, match=path[-1]):
+        poles.predict(point, FIT, "tt_27", 3.6, 20e-3)
+
+
+def test_supply_at_the_output_voltage_fails():
+    with pytest.raises(poles.ModelError):
+        poles.predict(POINT, FIT, "tt_27", 1.2, 20e-3)
+
+
+def test_wiring_at_an_unknown_node_fails():
+    with pytest.raises(poles.ModelError):
+        poles.predict(POINT, FIT, "tt_27", 3.6, 20e-3, wiring={"nowhere": 1e-12})
+
+
+def test_wiring_at_the_gate_lowers_the_gate_pole():
+    def gate_pole(wiring):
+        prediction = poles.predict(POINT, FIT, "tt_27", 3.6, 20e-3, wiring=wiring)
+        return min(abs(frequency) for frequency, node in prediction.poles_hz if node == "gate")
+
+    assert gate_pole({"gate": 10e-12}) < 0.7 * gate_pole({})
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory) -> Path:
+    folder = tmp_path_factory.mktemp("ldo")
+    emit.render("ldo", POINT, folder)
+    return schematic.netlist(folder / "xschem" / "ldo.sch", folder / "ldo.spice")
+
+
+# 35% catches a model off by a factor of 2 either way. The model reads 10 to 20% low at the
+# typical corner, because the EKV fit puts the lv devices deeper in moderate inversion than the kit does.
+@pytest.mark.parametrize("load, amps", [("0.1m", 0.1e-3), ("20m", 20e-3)])
+def test_model_agrees_with_the_loop_bench(netlist, load, amps):
+    corner = SPECIFICATION.corner("typical")
+    figures = bench.run(f"poles/loop_{load}", "loop", netlist, corner, ["pm_deg", "crossover_hz", "ea_gain_db"],
+                        params={"vdd": 3.6, "iload": load})
+    predicted = poles.predict(POINT, FIT, f"{corner.process}_{corner.temp:g}", 3.6, amps)
+    assert predicted.crossover_hz == pytest.approx(figures["crossover_hz"], rel=0.35)
+    assert abs(predicted.ea_gain_db - figures["ea_gain_db"]) <= 6.0

@@ -20,7 +20,7 @@ make test    # the unit tests
 | Render | `urban-sizer emit ldo` | `xschem/*.sch` and `*.sym`, `layout/ldo.tcl` (committed, generated) |
 | Netlist | `urban-sizer netlist ldo` | `build/ldo.spice`, xschem's netlist of the schematics |
 | Layout | `urban-sizer layout ldo` | `build/ldo.gds`, drawn by Magic from the layout script |
-| Quick check | `urban-sizer check ldo` | typical-corner figures beside the sizer's predictions |
+| Quick check | `urban-sizer check ldo` | typical-corner figures beside the sizer's predictions, among them the pole model's gain and phase margin |
 
 The kit fit is not part of `make ldo`, because its result is committed and changes only with the kit.
 
@@ -35,6 +35,9 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs on the 
 | line_load | vout_error_pct | VIN from 1.5 to 3.6 V at 0.1 and 20 mA, and the load at both ends of VIN |
 | dropout | dropout_mv, vout_peak_error_pct | VIN from 1.5 down to 1.0 V at 20 mA into a sink that folds back below 0.2 V |
 | quiescent | iq_ua, ignd_full_ua | VIN current less the load current at 0.1 and 20 mA |
+| loop | pm_deg, ea_gain_db | loop gain by Middlebrook's double injection between VOUT and VSENSE, and the amplifier's gain from its differential input to ea_out |
+| psrr | psrr_10k_db, psrr_100k_db | VOUT ripple over VIN ripple at 20 mA |
+| load_step | undershoot_mv, fom_ns | VOUT for a 0.1 to 20 mA step with a 10 us edge |
 
 Every load folds back below 0.2 V, so a starved pass device gives a failing number and not a voided run. The tests in `tests/test_benches.py` run each bench on a toy regulator whose figures follow from a hand calculation, and `tests/test_review.py` runs the design review's headroom and starved-pass cases on the schematic netlist.
 

@@ -1,31 +1,33 @@
 # CI time
 
-CI must end within 60 minutes on 2 cores, and we keep the sign-off's share under 45 minutes. Each bench below was run once at the typical corner on the extracted netlist of the regulator, one ngspice thread, one run at a time, on 24 December 2026 (the extracted netlist of the sign-off run of that day, with the pass device in 50 um fingers). The runs count what the locked rows and the faults ask for.
+CI must end within 60 minutes on 2 cores, and we keep the sign-off's share under 45 minutes. Each bench below was run once at the typical corner on the extracted netlist of the regulator, with one ngspice thread and one run at a time, on 24 December 2026. The netlist was the one extracted by the sign-off run of that day, with the pass device in 50 um fingers and the degenerated driver. The runs count what the locked rows and the faults ask for.
 
 ## Bench times
 
 | Bench | One run (s) | Runs | Why | CPU time (s) |
 |---|---|---|---|---|
-| line_load | 10.7 | 47 | 7 corners, and 40 mismatch samples | 503 |
-| dropout | 3.1 | 7 | 7 corners | 22 |
-| quiescent | 3.5 | 14 | 7 corners at two supplies | 49 |
-| loop | 5.9 | 70 | 7 corners, two supplies and five loads | 413 |
-| psrr | 2.6 | 14 | 7 corners at two supplies | 36 |
-| load_step | 15.3 | 7 | 7 corners | 107 |
-| Sum | | 159 | | 1,130 |
+| line_load | 12.9 | 47 | 7 corners, and 40 mismatch samples | 606 |
+| dropout | 3.7 | 7 | 7 corners | 26 |
+| quiescent | 7.0 | 14 | 7 corners at two supplies | 98 |
+| loop | 4.6 | 70 | 7 corners, two supplies and five loads | 322 |
+| psrr | 1.9 | 14 | 7 corners at two supplies | 27 |
+| load_step | 18.5 | 7 | 7 corners | 130 |
+| Sum | | 159 | | 1,209 |
 
 ## Faults
 
-| Fault | Build and extraction (s) | Runs | CPU time (s) |
-|---|---|---|---|
-| schematic_wire_moved | 20 | LVS only | 20 |
-| divider_tap_shorted | 20 | LVS only | 20 |
-| pass_quarter_width | 85 | 7 dropout | 107 |
-| Miller capacitor cut to a tenth | 85 | 70 loop | 500 |
-| Sum | | | 647 |
+Each fault that fails a spec row rebuilds the block from the patched design point and extracts it again, which takes about 100 s, before it runs that row.
+
+| Fault | Fails | CPU time (s) |
+|---|---|---|
+| schematic_wire_moved | lvs | 20 |
+| divider_tap_shorted | lvs | 20 |
+| pass_quarter_width | spec:dropout, 7 runs | 126 |
+| miller_tenth | spec:phase_margin, 70 runs | 422 |
+| Sum | | 588 |
 
 ## Total
 
-The benches and faults take about 1,780 CPU seconds, which is 15 minutes on 2 cores. DRC, LVS and extraction of the block add about 1.5 minutes, and installing, testing and building every view from source about 2 minutes. We therefore expect a CI run of about 19 minutes on 2 cores, well under 45.
+The benches and faults take about 1,800 CPU seconds, which is 15 minutes on 2 cores. DRC, LVS and extraction of the block add about 2 minutes, and installing, testing and building every view from source about 3 minutes. We therefore expect a CI run of about 20 minutes on 2 cores, under the 45 minutes we allow the sign-off.
 
 The extracted netlist is large (about 3,500 resistors and 300 devices), so every bench sets `.options klu`. With the Sparse 1.3 solver and 10 um pass fingers one line_load run took about 150 s, which would have put the sign-off far over the budget.
