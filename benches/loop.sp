@@ -18,10 +18,10 @@ Iprobe 0 vsense dc 0 ac 0
 set num_threads=1
 
 * voltage injection, then current injection
-ac dec 10 1m 100meg
+ac dec 20 1m 100meg
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 10 1m 100meg
+ac dec 20 1m 100meg
 
 * Tv = -v(vout)/v(vsense); Ti = i into the VOUT side over i into the VSENSE side.
 let tv = -ac1.v(vout) / ac1.v(vsense)
@@ -31,29 +31,34 @@ let gain_db = db(loop_gain)
 let phase_deg = 180 / pi * cph(loop_gain)
 let hertz = real(frequency)
 
-* first crossing of 0 dB from above, interpolated on log frequency
+* Every fall through 0 dB counts, interpolated on log frequency, and the least margin is the figure.
+* No fall at all means no loop gain to speak of, or none that falls in range: both read 0 and fail.
 let points = length(gain_db)
+let pm_deg = 0
+let crossover_hz = 0
+let crossings = 0
 let index = 1
-let found = -1
 while index < points
-  if found < 0
-    if gain_db[index - 1] >= 0
-      if gain_db[index] < 0
-        let found = index
+  if gain_db[index - 1] >= 0
+    if gain_db[index] < 0
+      let before = index - 1
+      let fraction = gain_db[before] / (gain_db[before] - gain_db[index])
+      let margin = 180 + phase_deg[before] + fraction * (phase_deg[index] - phase_deg[before])
+      let least = 0
+      if crossings eq 0
+        let least = 1
       end
+      if margin lt pm_deg
+        let least = 1
+      end
+      if least eq 1
+        let pm_deg = margin
+        let crossover_hz = exp(ln(hertz[before]) + fraction * (ln(hertz[index]) - ln(hertz[before])))
+      end
+      let crossings = crossings + 1
     end
   end
   let index = index + 1
-end
-
-* No crossing means no loop gain to speak of, or none that falls in range: both fail.
-let pm_deg = 0
-let crossover_hz = 0
-if found > 0
-  let before = found - 1
-  let fraction = gain_db[before] / (gain_db[before] - gain_db[found])
-  let crossover_hz = exp(ln(hertz[before]) + fraction * (ln(hertz[found]) - ln(hertz[before])))
-  let pm_deg = 180 + phase_deg[before] + fraction * (phase_deg[found] - phase_deg[before])
 end
 
 * amplifier gain at the lowest frequency, from its differential input to ea_out
@@ -61,6 +66,6 @@ let ea_input = ac1.v(xdut.ref_ramp) - ac1.v(xdut.fb)
 let ea_gain_db = db(ac1.v(xdut.ea_out)[0] / ea_input[0])
 let gate_over_ea_db = db(ac1.v(xdut.gate)[0] / ac1.v(xdut.ea_out)[0])
 let loop_gain_dc_db = gain_db[0]
-print pm_deg crossover_hz ea_gain_db gate_over_ea_db loop_gain_dc_db
+print pm_deg crossover_hz crossings ea_gain_db gate_over_ea_db loop_gain_dc_db
 .endc
 .end

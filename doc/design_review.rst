@@ -1,10 +1,10 @@
 Design review findings
 ======================
 
-The plan of the regulator was reviewed once, before any block was built, from three sides: ordinary
-operation, limits and mode changes, and the budgets. This table keeps each finding with the change it
-made and the test or run that covers it. A finding whose test is not built yet says so, and its item
-stands in ``signoff/pending``.
+The design review of the plan was written before any block was built, and its findings come from
+three sides: ordinary operation, limits and mode changes, and the budgets. This table keeps each
+finding with the change it made and the test or run that covers it. A finding whose test is not
+built yet says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -35,6 +35,54 @@ def test_loop_phase_margin_matches_the_hand_calculation():
     assert figures["gate_over_ea_db"] == pytest.approx(0.0, abs=0.1)
 
 
+def toy_base(frequency):
+    s = 2j * np.pi * frequency
+    amplifier = 1000 / (1 + s * 1e6 * 1.5915e-9)
+    load = 1 / (1 / (0.01 + 1 / (s * 100e-9)) + 1 / 200e3)
+    return amplifier * 0.5 * load / (0.01 + load)
+
+
+def toy_peak(frequency):
+    s = 2j * np.pi * frequency
+    tank = 1 / (1 / 630 + 1 / (s * 16.711e-6) + s * 1.5158e-9)
+    return toy_base(frequency) * (10 + tank) / 10
+
+
+def toy_notch(frequency):
+    s = 2j * np.pi * frequency
+    shunt = 1 / (1 / 31.4 + 1 / (2 + s * 1e-3 + 1 / (s * 1.0132e-6)))
+    return toy_base(frequency) * 31.4e-3 * shunt
+
+
+def least_margin_on_the_bench_grid(loop_gain):
+    """Every fall through 0 dB on the bench's grid of 20 points a decade, interpolated as the bench does."""
+    frequencies = np.logspace(-3, 8, 221)
+    values = loop_gain(frequencies)
+    gain = 20 * np.log10(np.abs(values))
+    phase = np.degrees(np.unwrap(np.angle(values)))
+    crossings = []
+    for index in range(1, len(frequencies)):
+        if gain[index - 1] >= 0 > gain[index]:
+            fraction = gain[index - 1] / (gain[index - 1] - gain[index])
+            margin = 180 + phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+            where = math.exp(math.log(frequencies[index - 1])
+                             + fraction * (math.log(frequencies[index]) - math.log(frequencies[index - 1])))
+            crossings.append((margin, where))
+    return min(crossings), len(crossings)
+
+
+@pytest.mark.parametrize("case, loop_gain, worse", [("peak", toy_peak, "second"), ("notch", toy_notch, "first")])
+def test_loop_reads_the_least_margin_of_two_crossings(case, loop_gain, worse):
+    (margin, crossover), count = least_margin_on_the_bench_grid(loop_gain)
+    assert count == 2
+    figures = bench.run(f"benches/loop_{case}", "loop", CASES / f"toy_loop_{case}.spice", TYPICAL,
+                        ["pm_deg", "crossover_hz", "crossings"], params={"iload": "0.1m"})
+    assert figures["crossings"] == 2
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["crossover_hz"] == pytest.approx(crossover, rel=0.01)
+    assert (figures["crossover_hz"] > 1e5) == (worse == "second")
+
+
 def test_loop_without_gain_reads_no_margin(tmp_path):
     netlist = tmp_path / "weak.spice"
     netlist.write_text((CASES / "toy_loop.spice").read_text().replace("ea_out ref_ramp fb 1m", "ea_out ref_ramp fb 1n"))
