@@ -43,6 +43,22 @@ Every load folds back below 0.2 V, so a starved pass device gives a failing numb
 
 `.ci/run` installs what it uses, runs the tests, builds every view from source, runs `signoff run` on each configuration, and prints the open items and the time of each run.
 
+## Status
+
+The regulator is laid out and extracted, and the sign-off run of 24 December 2026 on the extracted netlist ended SIGNOFF OPEN with DRC, LVS, extraction and all four planted faults passing.
+
+| Row | Limit | Worst after extraction | Where |
+|---|---|---|---|
+| vout_accuracy | 1.5 % | 0.307 % | fast_hot |
+| vout_accuracy_mismatch | 1.5 % | 0.642 % | typical, sample 9 of 40 |
+| dropout | 200 mV | 168.6 mV | slow_hot |
+| quiescent_current | 40 uA | 34.2 uA | fast_cold, 3.6 V |
+| phase_margin | 45 deg | 50.7 deg | fast_cold, 3.6 V, 20 mA |
+| ea_gain | 60 dB | 67.6 dB | fast_hot, 1.5 V, 20 mA |
+| psrr_10k | -50 dB | -29.2 dB, not met | slow_hot, 1.5 V, 20 mA |
+
+PSRR at 10 kHz is met at 3.6 V and missed at every corner at 1.5 V, where the pass device has only 300 mV across it. The PSRR attempt reports in `doc/reports` record the three attempts. `signoff/pending` lists this row and every part of the specification that is not built yet.
+
 ## Packages
 
 The package runs on Python 3.11 with numpy, scipy, spicelib and jinja2, all served by PyPI.
