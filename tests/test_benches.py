@@ -1,7 +1,6 @@
 """The sign-off benches on toy regulators whose figures follow from a hand calculation."""
 
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +10,6 @@ from scipy.optimize import brentq
 from urban_sizer import bench, sim
 from urban_sizer.limits import Corner
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
 
 TYPICAL = Corner("typical", "tt", 3.3, 27)
 CASES = Path("tests/cases")

@@ -1,7 +1,6 @@
 """The design review's runs on the schematic netlist: amplifier headroom and a starved pass device."""
 
 import copy
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -9,8 +8,6 @@ import pytest
 
 from urban_sizer import bench, design, emit, limits, schematic
 
-pytestmark = pytest.mark.skipif(shutil.which("xschem") is None or shutil.which("ngspice") is None,
-                                reason="xschem and ngspice are needed")
 
 SPECIFICATION = limits.load("signoff/ldo.limits.toml")
 POINT = design.load(Path("design/ldo.toml"))

@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import jinja2
@@ -6,7 +5,6 @@ import pytest
 
 from urban_sizer import schematic
 
-pytestmark = pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not installed")
 
 CELL = """{% import "macros.j2" as draw -%}
 {{ draw.ipin("A", 0) }}
