@@ -11,6 +11,10 @@ Bload vout 0 I = 20m * min(1, max(v(vout), 0) / 0.2)
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.
 .options klu
+.include operating_point.inc
+
+* Start the DC solve from the regulated point; the check still refuses a transient fallback.
+.nodeset v(vout)=1.2 v(xdut.ref_ramp)=0.6
 
 .control
 set num_threads=1
@@ -33,18 +37,26 @@ while index < points
   let index = index + 1
 end
 
-* Where VOUT never regulated, or never fell, the dropout is 1.5 V less VOUT at 1.5 V.
+* operating point at 1.5 V, and no current in Cout anywhere
+let op_fault = 1
+let op_fault = regulation_fault(vout_v[0], 1.2, v(xdut.ref_ramp)[0], 0.6, v(esr) / 10m)
+
+* Where VOUT never fell, the dropout is 1.5 V less VOUT at 1.5 V.
 let dropout = vin_v[0] - start
-if start >= 0.99 * 1.2
-  if found > 0
-    let before = found - 1
-    let fraction = (vout_v[before] - limit) / (vout_v[before] - vout_v[found])
-    let vin_cross = vin_v[before] + fraction * (vin_v[found] - vin_v[before])
-    let dropout = vin_cross - limit
-  end
+if found > 0
+  let before = found - 1
+  let fraction = (vout_v[before] - limit) / (vout_v[before] - vout_v[found])
+  let vin_cross = vin_v[before] + fraction * (vin_v[found] - vin_v[before])
+  let dropout = vin_cross - limit
 end
 let dropout_mv = 1000 * dropout
 let vout_peak_error_pct = 100 * (vecmax(vout_v) - 1.2) / 1.2
-print dropout_mv vout_peak_error_pct
+
+* A regulator out of regulation at 1.5 V drops all of VIN.
+if op_fault
+  let dropout_mv = 1000 * vin_v[0]
+  let vout_peak_error_pct = 100
+end
+print dropout_mv vout_peak_error_pct op_fault
 .endc
 .end

@@ -12,6 +12,10 @@ Bload vout 0 I = v(set) * min(1, max(v(vout), 0) / 0.2)
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.
 .options klu
+.include operating_point.inc
+
+* Start the DC solve from the regulated point; the check still refuses a transient fallback.
+.nodeset v(vout)=1.2 v(xdut.ref_ramp)=0.6
 
 .control
 set num_threads=1
@@ -32,6 +36,10 @@ alter @vin[dc] = 3.6
 dc Vset 0.1m 20m 0.995m
 let load_high = vecmax(abs(v(vout) - 1.2))
 
+* operating point at every point of the four sweeps
+let op_fault = 1
+let op_fault = regulation_fault(dc1.v(vout), 1.2, dc1.v(xdut.ref_ramp), 0.6, dc1.v(esr) / 10m) | regulation_fault(dc2.v(vout), 1.2, dc2.v(xdut.ref_ramp), 0.6, dc2.v(esr) / 10m) | regulation_fault(dc3.v(vout), 1.2, dc3.v(xdut.ref_ramp), 0.6, dc3.v(esr) / 10m) | regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+
 let worst = dc1.line_light
 if dc2.line_full > worst
   let worst = dc2.line_full
@@ -43,6 +51,9 @@ if load_high > worst
   let worst = load_high
 end
 let vout_error_pct = 100 * worst / 1.2
-print vout_error_pct
+if op_fault
+  let vout_error_pct = 100
+end
+print vout_error_pct op_fault
 .endc
 .end

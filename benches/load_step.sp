@@ -11,6 +11,10 @@ Bload load 0 I = v(set) * min(1, max(v(load), 0) / 0.2)
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.
 .options klu
+.include operating_point.inc
+
+* Start the DC solve from the regulated point; the check still refuses a transient fallback.
+.nodeset v(vout)=1.2 v(xdut.ref_ramp)=0.6
 
 .control
 set num_threads=1
@@ -22,6 +26,17 @@ let undershoot_mv = 1000 * undershoot
 let settle_time = 100n * undershoot / 20m
 let fom_ns = 1e9 * settle_time * quiescent / 20m
 let iq_ua = 1e6 * quiescent
-print undershoot_mv fom_ns iq_ua
+
+* operating point at the start
+let op_fault = 1
+let op_fault = regulation_fault(v(vout)[0], 1.2, v(xdut.ref_ramp)[0], 0.6, v(esr)[0] / 10m)
+
+* Out of regulation, VOUT falls all the way and the ground takes 1 mA.
+if op_fault
+  let undershoot_mv = 1200
+  let iq_ua = 1000
+  let fom_ns = 1e9 * 100n * 1.2 / 20m * 1m / 20m
+end
+print undershoot_mv fom_ns iq_ua op_fault
 .endc
 .end

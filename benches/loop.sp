@@ -13,6 +13,13 @@ Iprobe 0 vsense dc 0 ac 0
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.
 .options klu
+.include operating_point.inc
+
+* Start the DC solve from the regulated point; the check still refuses a transient fallback.
+.nodeset v(vout)=1.2 v(xdut.ref_ramp)=0.6
+
+* Keep the operating points that the AC analyses linearise about, to check them.
+.options keepopinfo
 
 .control
 set num_threads=1
@@ -66,6 +73,20 @@ let ea_input = ac1.v(xdut.ref_ramp) - ac1.v(xdut.fb)
 let ea_gain_db = db(ac1.v(xdut.ea_out)[0] / ea_input[0])
 let gate_over_ea_db = db(ac1.v(xdut.gate)[0] / ac1.v(xdut.ea_out)[0])
 let loop_gain_dc_db = gain_db[0]
-print pm_deg crossover_hz crossings ea_gain_db gate_over_ea_db loop_gain_dc_db
+
+* both injections' operating points
+let op_fault = 1
+let op_fault = regulation_fault(op1.v(vout), 1.2, op1.v(xdut.ref_ramp), 0.6, op1.v(esr) / 10m) | regulation_fault(op2.v(vout), 1.2, op2.v(xdut.ref_ramp), 0.6, op2.v(esr) / 10m)
+
+* Out of regulation, every figure reads 0.
+if op_fault
+  let pm_deg = 0
+  let crossover_hz = 0
+  let crossings = 0
+  let ea_gain_db = 0
+  let gate_over_ea_db = 0
+  let loop_gain_dc_db = 0
+end
+print pm_deg crossover_hz crossings ea_gain_db gate_over_ea_db loop_gain_dc_db op_fault
 .endc
 .end

@@ -9,6 +9,13 @@ Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.
 .options klu
+.include operating_point.inc
+
+* Start the DC solve from the regulated point; the check still refuses a transient fallback.
+.nodeset v(vout)=1.2 v(xdut.ref_ramp)=0.6
+
+* Keep the operating point that the AC analysis linearises about, to check it.
+.options keepopinfo
 
 .control
 set num_threads=1
@@ -17,6 +24,15 @@ let ripple_db = vdb(vout)
 * 20 points a decade from 1 kHz: 10 kHz is point 20 and 100 kHz point 40.
 let psrr_10k_db = ripple_db[20]
 let psrr_100k_db = ripple_db[40]
-print psrr_10k_db psrr_100k_db
+
+let op_fault = 1
+let op_fault = regulation_fault(op1.v(vout), 1.2, op1.v(xdut.ref_ramp), 0.6, op1.v(esr) / 10m)
+
+* Out of regulation, the ripple reads 0 dB.
+if op_fault
+  let psrr_10k_db = 0
+  let psrr_100k_db = 0
+end
+print psrr_10k_db psrr_100k_db op_fault
 .endc
 .end

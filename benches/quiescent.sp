@@ -13,6 +13,10 @@ Bload load 0 I = v(set) * min(1, max(v(load), 0) / 0.2)
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.
 .options klu
+.include operating_point.inc
+
+* Start the DC solve from the regulated point; the check still refuses a transient fallback.
+.nodeset v(vout)=1.2 v(xdut.ref_ramp)=0.6
 
 .control
 set num_threads=1
@@ -22,6 +26,16 @@ alter @vset[dc] = 20m
 op
 let ignd_full_ua = 1e6 * (-i(Vin) - i(Vmeter))
 let iq_ua = op1.light
-print iq_ua ignd_full_ua
+
+* both operating points
+let op_fault = 1
+let op_fault = regulation_fault(op1.v(vout), 1.2, op1.v(xdut.ref_ramp), 0.6, op1.v(esr) / 10m) | regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+
+* A current read out of regulation reads 1 mA.
+if op_fault
+  let iq_ua = 1000
+  let ignd_full_ua = 1000
+end
+print iq_ua ignd_full_ua op_fault
 .endc
 .end

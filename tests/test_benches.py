@@ -99,8 +99,10 @@ def test_dropout_of_the_toy_regulator():
 def test_dropout_of_a_regulator_that_never_regulated(tmp_path):
     netlist = tmp_path / "low.spice"
     netlist.write_text((CASES / "toy_regulator.spice").read_text().replace("v(VIN, VSS) - 0.1", "v(VIN, VSS) - 0.4"))
-    figures = bench.run("benches/dropout_low", "dropout", netlist, TYPICAL, ["dropout_mv"])
-    assert figures["dropout_mv"] == pytest.approx(400.0, abs=0.5)
+    figures = bench.run("benches/dropout_low", "dropout", netlist, TYPICAL, ["dropout_mv", "op_fault"])
+    # VOUT sits at 1.1 V at VIN = 1.5 V, out of regulation, so the dropout reads all of VIN.
+    assert figures["op_fault"] == 1
+    assert figures["dropout_mv"] == pytest.approx(1500.0, abs=0.5)
 
 
 @pytest.mark.parametrize("supply", [1.5, 3.6])

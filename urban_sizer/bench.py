@@ -1,11 +1,29 @@
 """Sign-off bench decks run on a schematic netlist at one corner, for studies and tests."""
 
+import re
 from pathlib import Path
 
 from . import sim
 from .limits import Corner
 
 BENCHES = Path("benches")
+INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
+
+
+def resolve_includes(lines: list[str], folder: Path) -> list[str]:
+    """Relative includes are read beside the bench, as ngspice and the sign-off read them."""
+    resolved = []
+    for line in lines:
+        match = INCLUDE.match(line.strip())
+        if match:
+            path = Path(match.group(2).strip("'\""))
+            if not path.is_absolute():
+                path = (folder / path).resolve()
+            if not path.is_file():
+                raise sim.SimulationError(f"{folder}: the bench includes {match.group(2)}, which is missing")
+            line = f"{match.group(1)}{path}"
+        resolved.append(line)
+    return resolved
 
 
 def deck(bench: Path, netlist: Path, corner: Corner, params: dict | None = None, extra: list[str] | None = None) -> str:
@@ -14,7 +32,7 @@ def deck(bench: Path, netlist: Path, corner: Corner, params: dict | None = None,
         raise sim.SimulationError(f"{bench}: no such bench")
     if not netlist.is_file():
         raise sim.SimulationError(f"{netlist}: no such netlist")
-    title, *body = bench.read_text().splitlines()
+    title, *body = resolve_includes(bench.read_text().splitlines(), bench.parent)
     values = {"vdd": corner.vdd, **corner.params, **(params or {})}
     header = [
         title,

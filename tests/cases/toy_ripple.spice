@@ -4,4 +4,5 @@ Rfilter VIN ripple 1k
 Cfilter ripple VSS 15.915n
 Vlevel level VSS {1.2 - 0.01 * vdd}
 Eout VOUT level ripple VSS 0.01
+Rramp VREF ref_ramp 1
 .ends

@@ -1,0 +1,31 @@
+restart: a DC solve started from VOUT at 0.47 V
+Xdut vin 0 vout vout vref en ldo
+Vin vin 0 {vdd}
+Vref vref 0 0.6
+Ven en 0 1.2
+Cout vout esr 100n
+Resr esr 0 10m
+Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
+
+* the start of the solve
+.nodeset v(vout)=0.47
+
+* KLU solves the extracted netlist about five times faster than Sparse 1.3.
+.options klu
+.include operating_point.inc
+
+.control
+set num_threads=1
+op
+let vout_error_pct = 100 * abs(v(vout) - 1.2) / 1.2
+
+let op_fault = 1
+let op_fault = regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+
+* Out of regulation, the error reads 100%.
+if op_fault
+  let vout_error_pct = 100
+end
+print vout_error_pct op_fault
+.endc
+.end
