@@ -14,6 +14,7 @@ def test_locked_file_reads():
     assert specification.bound("quiescent_current", "max") == 40
     assert specification.supply_range("quiescent_current") == (1.5, 3.6)
     assert specification.loads("phase_margin") == pytest.approx([1e-4, 5e-4, 2e-3, 8e-3, 2e-2])
+    assert specification.loads("psrr_10k") == pytest.approx([2e-2])
     assert len(specification.corners) == 7
 
 
@@ -48,3 +49,12 @@ def test_values(text, value):
 def test_garbled_value_fails():
     with pytest.raises(limits.LimitsError):
         limits.parse_value("twentym")
+
+
+def test_a_single_supply_and_load_read_as_one_value(tmp_path):
+    text = (ROOT / "signoff/ldo.limits.toml").read_text().replace(
+        'at = { iload = "20m", vdd = [1.5, 3.6] }\nabout = "VOUT ripple', 'at = { iload = "20m", vdd = 1.5 }\nabout = "VOUT ripple')
+    (tmp_path / "ldo.limits.toml").write_text(text)
+    specification = limits.load(tmp_path / "ldo.limits.toml")
+    assert specification.supply_range("psrr_10k") == (1.5, 1.5)
+    assert specification.loads("psrr_10k") == pytest.approx([2e-2])

@@ -60,12 +60,16 @@ class Limits:
         values = self.rows[row].at.get("vdd") if row in self.rows else None
         if not values:
             raise LimitsError(f"{self.path}: row {row} gives no supply values")
+        if not isinstance(values, list):
+            values = [values]
         return float(min(values)), float(max(values))
 
     def loads(self, row: str) -> list[float]:
         values = self.rows[row].at.get("iload") if row in self.rows else None
         if not values:
             raise LimitsError(f"{self.path}: row {row} gives no load values")
+        if not isinstance(values, list):
+            values = [values]
         return sorted(parse_value(value) for value in values)
 
 
