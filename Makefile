@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 # Run the package from this tree, so a planted fault in a copy of the project is what gets built.
 SIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m urban_sizer.cli
 
-.PHONY: ldo install kit size emit netlist layout check test signoff rendered clean
+.PHONY: ldo install kit size emit netlist layout check test signoff rendered loop-stages clean
 
 ldo: install size emit netlist layout check
 
@@ -44,6 +44,12 @@ test:
 
 signoff:
 	signoff run signoff/$(BLOCK).toml
+
+# The loop gain by stage on the netlist that the last sign-off run extracted, outside CI.
+loop-stages:
+	PYTHONPATH=$(CURDIR) $(PYTHON) studies/loop_stages.py $(BUILD)/signoff/ldo/netlists/ldo.spice \
+		--report doc/reports/loop_stages.md \
+		--source "the extracted netlist of the sign-off run at commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf $(BUILD)
