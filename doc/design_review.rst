@@ -138,3 +138,37 @@ items in ``signoff/pending``.
        passes the start-up bench.
      - Not built yet. The open item of the trimmed regulator requires that, while enabled, the code
        moves one LSB per step toward the register value in either direction, tested in Icarus.
+
+Third review of the plan
+------------------------
+
+The third review measured the extracted regulator at the locked corners, split the loop gain at low line
+into its stages, and tried the plan's PSRR remedy by simulation. Only the finding that this table lists
+is built so far. The others stand with the open items in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - When gmin and source stepping both fail, ngspice 45 runs a short transient and hands its last
+       step to the analysis as the operating point, and the benches measured that state as if it
+       regulated. In a run of 25 December 2026 on the schematic netlist at typical, 3.6 V and 2 mA,
+       the loop bench printed 83.2 deg at 1.03 MHz from such a state, with VOUT at 0.459 V, ref_ramp
+       at 0.247 V and 4.7 mA flowing into Cout. Started from the regulated point, the same run reads
+       80.3 deg at 635 kHz.
+     - critical
+     - Every bench checks the operating point that it measures (VOUT within 2% of 1.2 V, ref_ramp
+       within 1% of VREF, under 1 uA into Cout read across its ESR) and prints a failing number where
+       one is off. The benches start the DC solve from the regulated point, and the project's own
+       restart bench starts it from VOUT = 0.47 V at every corner, both supplies and both ends of the
+       load.
+     - ``tests/test_operating_point.py`` holds the check to a case just past each limit and to a bad
+       point first and last in a sweep, and feeds every bench a toy with no DC operating point, a toy
+       without ref_ramp and a toy that settles 2.1% high. The sign-off's ``dc_restart`` row holds the
+       restart bench at every corner.

@@ -38,8 +38,28 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs on the 
 | loop | pm_deg, ea_gain_db | loop gain by Middlebrook's double injection between VOUT and VSENSE, and the amplifier's gain from its differential input to ea_out |
 | psrr | psrr_10k_db, psrr_100k_db | VOUT ripple over VIN ripple at 20 mA |
 | load_step | undershoot_mv, fom_ns | VOUT for a 0.1 to 20 mA step with a 10 us edge |
+| restart | vout_error_pct | a DC solve started from VOUT = 0.47 V at 0.1 and 20 mA, for the project's own row dc_restart |
 
 Every load folds back below 0.2 V, so a starved pass device gives a failing number and not a voided run. The tests in `tests/test_benches.py` run each bench on a toy regulator whose figures follow from a hand calculation, and `tests/test_review.py` runs the design review's headroom and starved-pass cases on the schematic netlist.
+
+### Operating-point check
+
+When gmin and source stepping both fail, ngspice falls back to a short transient and hands its last step on as the operating point, with the output still charging. So every bench checks the operating point that it measures before it prints a figure. The check is `benches/operating_point.inc`, which each bench includes, and it finds a fault where, at any point checked, VOUT is more than 2% from 1.2 V, ref_ramp is more than 1% from VREF, or more than 1 uA flows into Cout, read across its ESR. The DC sweeps are checked at every point, except that the dropout bench checks VOUT and ref_ramp at 1.5 V only. The AC benches keep the operating point that they linearise about (`.options keepopinfo`) and check that one. Each bench prints `op_fault`, and where it is 1 the figures read fixed failing values.
+
+| Bench | Figures out of regulation |
+|---|---|
+| line_load, restart | vout_error_pct = 100 |
+| dropout | dropout_mv = VIN at the start, in mV, and vout_peak_error_pct = 100 |
+| quiescent | iq_ua = ignd_full_ua = 1000 |
+| loop | every figure 0 |
+| psrr | both figures 0 dB |
+| load_step | undershoot_mv = 1200, iq_ua = 1000, and fom_ns from those |
+
+The benches start the DC solve from the regulated point with a nodeset, and the restart bench starts it from VOUT = 0.47 V instead. `tests/test_operating_point.py` tests the check alone and feeds every bench toy circuits that cannot regulate.
+
+### Loop study
+
+`make loop-stages`, run after a sign-off run and outside CI, splits the loop gain T at 10 kHz and 20 mA into the divider, the amplifier, the driver and the pass stage, at every corner and both ends of the line, on the netlist that the sign-off extracted. It also gives the open-loop VIN ripple at VOUT, ea_out and the gate, and the crossover, and writes them into `doc/reports/loop_stages.md`. `tests/test_loop_stages.py` checks each stage against a hand calculation on toy loops, and holds the sum of the stages to T within 0.5 dB on the schematic at slow_hot and 1.5 V.
 
 `.ci/run` installs what it uses, runs the tests, builds every view from source, runs `signoff run` on each configuration, and prints the open items and the time of each run.
 
