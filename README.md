@@ -65,7 +65,7 @@ The benches start the DC solve from the regulated point with a nodeset, and the 
 
 ## Status
 
-The regulator is laid out and extracted, and the sign-off run of 24 December 2026 on the extracted netlist ended SIGNOFF OPEN with DRC, LVS, extraction and all four planted faults passing.
+The regulator is laid out and extracted. The sign-off run of `.ci/run` on a clean clone of commit 4919276 on 25 December 2026 ended SIGNOFF OPEN, with DRC, LVS, extraction and all five planted faults passing. No bench of the design found its operating point out of regulation. The worst figures are those of the run of 24 December 2026, and every figure agrees within 0.005 in its unit with a run made earlier that day, before the benches started their DC solve from the regulated point.
 
 | Row | Limit | Worst after extraction | Where |
 |---|---|---|---|
@@ -76,6 +76,7 @@ The regulator is laid out and extracted, and the sign-off run of 24 December 202
 | phase_margin | 45 deg | 50.7 deg | fast_cold, 3.6 V, 20 mA |
 | ea_gain | 60 dB | 67.6 dB | fast_hot, 1.5 V, 20 mA |
 | psrr_10k | -50 dB | -29.2 dB, not met | slow_hot, 1.5 V, 20 mA |
+| dc_restart, the project's own | 1.5 % | 0.307 % | fast_hot, 1.5 V, 20 mA |
 
 PSRR at 10 kHz is met at 3.6 V and missed at every corner at 1.5 V, where the pass device has only 300 mV across it. The PSRR attempt reports in `doc/reports` record the three attempts. `signoff/pending` lists this row and every part of the specification that is not built yet.
 
