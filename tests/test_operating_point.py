@@ -97,22 +97,16 @@ def test_a_circuit_without_an_operating_point_reads_a_failing_number(deck, figur
     assert fails(figures[figure], row)
 
 
-@pytest.mark.parametrize("deck, figure, row, params", [entry for entry in BENCHES if entry[0] != "loop"])
-def test_a_regulator_without_ref_ramp_reads_a_failing_number(tmp_path, deck, figure, row, params):
-    netlist = tmp_path / "no_ramp.spice"
-    netlist.write_text((CASES / "toy_regulator.spice").read_text().replace("Rramp VREF ref_ramp 1\n", ""))
-    figures = bench.run(f"operating_point/no_ramp_{deck}", deck, netlist, TYPICAL, [figure, "op_fault"],
-                        params=params)
-    assert figures["op_fault"] == 1
-    assert fails(figures[figure], row)
+# The toy regulator without its ref_ramp net, and settling 2.1% high. The loop bench needs the toy loop.
+BROKEN_TOYS = {"no_ramp": ("Rramp VREF ref_ramp 1\n", ""), "high": ("min(1.2,", "min(1.2 * 1.021,")}
 
 
+@pytest.mark.parametrize("toy", BROKEN_TOYS)
 @pytest.mark.parametrize("deck, figure, row, params", [entry for entry in BENCHES if entry[0] != "loop"])
-def test_a_regulator_that_settles_2_percent_high_reads_a_failing_number(tmp_path, deck, figure, row, params):
-    netlist = tmp_path / "high.spice"
-    netlist.write_text((CASES / "toy_regulator.spice").read_text().replace("min(1.2,", "min(1.2 * 1.021,"))
-    figures = bench.run(f"operating_point/high_{deck}", deck, netlist, TYPICAL, [figure, "op_fault"],
-                        params=params)
+def test_a_broken_toy_regulator_reads_a_failing_number(tmp_path, toy, deck, figure, row, params):
+    netlist = tmp_path / f"{toy}.spice"
+    netlist.write_text((CASES / "toy_regulator.spice").read_text().replace(*BROKEN_TOYS[toy]))
+    figures = bench.run(f"operating_point/{toy}_{deck}", deck, netlist, TYPICAL, [figure, "op_fault"], params=params)
     assert figures["op_fault"] == 1
     assert fails(figures[figure], row)
 
