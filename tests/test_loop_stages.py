@@ -1,5 +1,6 @@
 """The loop-stages study deck on toy loops and on the schematic netlist, and its runner."""
 
+import cmath
 import importlib.util
 import math
 import subprocess
@@ -7,6 +8,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from scipy.optimize import brentq
 
 from urban_sizer import bench, design, emit, limits, schematic, sim
 from urban_sizer.limits import Corner
@@ -61,6 +63,19 @@ def test_stages_of_the_toy_loop_match_the_hand_calculation():
     assert sum(figures[name] for name in STAGES) == pytest.approx(figures["t_10k_db"], abs=0.5)
     assert figures["vout_open_dc"] == pytest.approx(figures["vout_dc"], abs=1e-6)
     assert figures["op_fault"] == 0
+
+
+def test_crossover_of_the_toy_loop_matches_the_hand_calculation():
+    def loop_gain(frequency: float) -> complex:
+        s = 2j * math.pi * frequency
+        load = 1 / (1 / (0.01 + 1 / (s * 100e-9)) + 1 / 200e3)
+        return 1000 / (1 + s * 1e6 * 1.5915e-9) * 0.5 * load / (30 + load)
+
+    crossover = brentq(lambda frequency: abs(loop_gain(frequency)) - 1, 1e3, 1e7)
+    margin = 180 + math.degrees(cmath.phase(loop_gain(crossover)))
+    figures = study("toy_loop_crossover", CASES / "toy_loop.spice", TYPICAL, LOOP, FULL_LOAD)
+    assert figures["crossover_hz"] == pytest.approx(crossover, rel=0.03)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=1.0)
 
 
 def test_toy_loop_without_a_path_from_vin_gives_no_ripple_figure():
