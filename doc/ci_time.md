@@ -30,6 +30,6 @@ Each fault that fails a spec row rebuilds the block from the patched design poin
 
 ## Total
 
-The benches and faults take about 2,200 CPU seconds, which is 18 minutes on 2 cores. DRC, LVS and extraction of the block add about 2 minutes, and installing, testing and building every view from source about 3 minutes. We therefore expect a CI run of about 23 minutes on 2 cores, under the 45 minutes we allow the sign-off. A run of `.ci/run` on a clean clone of commit 3978181 on 24 December 2026, held to 2 cores with taskset and an empty HOME, took 17 minutes 18 seconds in all, of which the sign-off took 16 minutes 42 seconds.
+The benches and faults take about 2,200 CPU seconds, which is 18 minutes on 2 cores. DRC, LVS and extraction of the block add about 2 minutes, and installing, testing and building every view from source about 3 minutes. We therefore expect a CI run of about 23 minutes on 2 cores, under the 45 minutes we allow the sign-off. A run of `.ci/run` on a clean clone of commit 3978181 on 24 December 2026, held to 2 cores with taskset and an empty HOME, took 17 minutes 18 seconds in all, of which the sign-off took 16 minutes 42 seconds. With the restart bench and its fault, a run on a clean clone of commit a0730a5 on 25 December 2026, held to 2 cores in the same way, took 20 minutes 55 seconds in all, of which the sign-off took 19 minutes 56 seconds.
 
 The extracted netlist is large (about 3,500 resistors and 300 devices), so every bench sets `.options klu`. With the Sparse 1.3 solver and 10 um pass fingers one line_load run took about 150 s, which would have put the sign-off far over the budget.
