@@ -41,13 +41,15 @@ end
 let op_fault = 1
 let op_fault = regulation_fault(vout_v[0], 1.2, v(xdut.ref_ramp)[0], 0.6, v(esr) / 10m)
 
-* Where VOUT never fell, the dropout is 1.5 V less VOUT at 1.5 V.
+* Where VOUT never regulated, or never fell, the dropout is 1.5 V less VOUT at 1.5 V.
 let dropout = vin_v[0] - start
-if found > 0
-  let before = found - 1
-  let fraction = (vout_v[before] - limit) / (vout_v[before] - vout_v[found])
-  let vin_cross = vin_v[before] + fraction * (vin_v[found] - vin_v[before])
-  let dropout = vin_cross - limit
+if start >= 0.99 * 1.2
+  if found > 0
+    let before = found - 1
+    let fraction = (vout_v[before] - limit) / (vout_v[before] - vout_v[found])
+    let vin_cross = vin_v[before] + fraction * (vin_v[found] - vin_v[before])
+    let dropout = vin_cross - limit
+  end
 end
 let dropout_mv = 1000 * dropout
 let vout_peak_error_pct = 100 * (vecmax(vout_v) - 1.2) / 1.2

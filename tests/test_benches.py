@@ -105,6 +105,15 @@ def test_dropout_of_a_regulator_that_never_regulated(tmp_path):
     assert figures["dropout_mv"] == pytest.approx(1500.0, abs=0.5)
 
 
+def test_dropout_of_a_regulator_just_inside_the_operating_point_check(tmp_path):
+    netlist = tmp_path / "low.spice"
+    netlist.write_text((CASES / "toy_regulator.spice").read_text().replace("min(1.2,", "min(1.2 * 0.985,"))
+    figures = bench.run("benches/dropout_inside", "dropout", netlist, TYPICAL, ["dropout_mv", "op_fault"])
+    # VOUT sits 1.5% low, inside the check's 2% but below 99% of 1.2 V, so it reads its headroom at 1.5 V.
+    assert figures["op_fault"] == 0
+    assert figures["dropout_mv"] == pytest.approx(1000 * (1.5 - 1.2 * 0.985), abs=0.5)
+
+
 @pytest.mark.parametrize("supply", [1.5, 3.6])
 def test_quiescent_current_of_the_toy_regulator(supply):
     figures = bench.run(f"benches/quiescent_{supply}", "quiescent", CASES / "toy_regulator.spice", TYPICAL,
