@@ -51,6 +51,15 @@ def test_pass_width_just_under_the_margin_fails(specification, fit):
     ldo.size_pass(specification, flat_fit(fit, 10.0), choices)
 
 
+def test_pass_records_its_series_metal_and_refuses_none(specification, fit):
+    point = ldo.size_pass(specification, fit, ldo.CHOICES)
+    assert (point["vin_side_ohm"], point["vout_side_ohm"]) == (0.65, 0.65)
+    choices = copy.deepcopy(ldo.CHOICES)
+    choices["pass"]["vout_side_ohm"] = 0.0
+    with pytest.raises(SizingError, match="vout_side_ohm"):
+        ldo.size_pass(specification, fit, choices)
+
+
 def test_divider_ratio_and_value(specification, fit):
     point = ldo.size(specification, fit)
     divider = point["divider"]

@@ -106,6 +106,9 @@ def test_unknown_corner_key_fails(corner):
     (("divider", "leg_kohm"), -240.0),
     (("devices", "drive"), None),
     (("currents", "bias_ua"), True),
+    (("pass", "vin_side_ohm"), None),
+    (("pass", "vout_side_ohm"), None),
+    (("pass", "vout_side_ohm"), -0.65),
 ])
 def test_missing_or_garbled_design_point_fails(path, value):
     point = copy.deepcopy(POINT)
@@ -138,6 +141,59 @@ def test_wiring_at_the_gate_lowers_the_gate_pole():
     assert gate_pole({"gate": 10e-12}) < 0.7 * gate_pole({})
 
 
+def with_series_metal(vin_side: float, vout_side: float) -> dict:
+    point = copy.deepcopy(POINT)
+    point["pass"].update(vin_side_ohm=vin_side, vout_side_ohm=vout_side)
+    return point
+
+
+@pytest.mark.parametrize("vin_side, vout_side", [(0.4, 0.9), (0.9, 0.4)])
+def test_series_metal_costs_loop_gain_at_slow_hot_and_low_line(vin_side, vout_side):
+    def gain(point):
+        return poles.predict(point, FIT, "ss_125", 1.5, 20e-3).loop_gain_10k_db
+
+    assert gain(with_series_metal(vin_side, vout_side)) < gain(with_series_metal(0.0, 0.0)) - 1.0
+
+
+@pytest.mark.parametrize("vin_side, vout_side", [(0.4, 0.9), (0.9, 0.4)])
+def test_series_metal_raises_the_margin_at_fast_cold_and_high_line(vin_side, vout_side):
+    def margin(point):
+        return poles.predict(point, FIT, "ff_-40", 3.6, 20e-3).pm_deg
+
+    assert margin(with_series_metal(vin_side, vout_side)) > margin(with_series_metal(0.0, 0.0)) + 3.0
+
+
+def test_pass_stage_transconductance_with_series_metal():
+    # With the well and VIN at AC ground and VOUT held, I = gm vg - gms Rs I - gds Rd I.
+    vin_side, vout_side = 1.0, 0.3
+    network, bias = poles.build(with_series_metal(vin_side, vout_side), FIT, "tt_27", 3.6, 20e-3)
+    current = 20e-3 + 1.2 / (2 * POINT["divider"]["leg_kohm"] * 1e3)
+    assert bias["pass_source_v"] == pytest.approx(current * vin_side, rel=1e-9)
+    assert bias["pass_drain_v"] == pytest.approx(3.6 - 1.2 - current * vout_side, rel=1e-9)
+
+    fit_point, thermal = poles.corner_constants(FIT, "tt_27")
+    passing = poles.device_of(fit_point, thermal, "hv_pmos", POINT["pass"]["w_total_um"], POINT["pass"]["l_um"])
+    values = poles.small_signal(passing, bias["vsg_v"], bias["pass_source_v"], bias["pass_drain_v"])
+    hand = values.gm / (1 + values.gms * vin_side + values.gds * vout_side)
+
+    inner = [network.index[name] for name in (poles.PASS_SOURCE, poles.PASS_DRAIN)]
+    outer = [network.index[name] for name in ("vout", "gate")]
+    g = network.g
+    reduced = g[np.ix_(outer, outer)] - g[np.ix_(outer, inner)] @ np.linalg.solve(g[np.ix_(inner, inner)],
+                                                                                    g[np.ix_(inner, outer)])
+    assert reduced[0, 1] == pytest.approx(hand, rel=1e-6)
+
+
+def test_schematic_copy_drops_the_series_metal_and_needs_its_keys():
+    schematic = poles.without_series_metal(POINT)
+    assert schematic["pass"]["vin_side_ohm"] == schematic["pass"]["vout_side_ohm"] == 0.0
+    assert POINT["pass"]["vin_side_ohm"] > 0
+    point = copy.deepcopy(POINT)
+    del point["pass"]["vout_side_ohm"]
+    with pytest.raises(poles.ModelError, match="vout_side_ohm"):
+        poles.without_series_metal(point)
+
+
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory) -> Path:
     folder = tmp_path_factory.mktemp("ldo")
@@ -147,11 +203,13 @@ def netlist(tmp_path_factory) -> Path:
 
 # 35% catches a model off by a factor of 2 either way. The model reads 10 to 20% low at the
 # typical corner, because the EKV fit puts the lv devices deeper in moderate inversion than the kit does.
+# The schematic has no series metal at the pass array, so neither does the model here.
 @pytest.mark.parametrize("load, amps", [("0.1m", 0.1e-3), ("20m", 20e-3)])
 def test_model_agrees_with_the_loop_bench(netlist, load, amps):
     corner = SPECIFICATION.corner("typical")
     figures = bench.run(f"poles/loop_{load}", "loop", netlist, corner, ["pm_deg", "crossover_hz", "ea_gain_db"],
                         params={"vdd": 3.6, "iload": load})
-    predicted = poles.predict(POINT, FIT, f"{corner.process}_{corner.temp:g}", 3.6, amps)
+    schematic = poles.without_series_metal(POINT)
+    predicted = poles.predict(schematic, FIT, f"{corner.process}_{corner.temp:g}", 3.6, amps)
     assert predicted.crossover_hz == pytest.approx(figures["crossover_hz"], rel=0.35)
     assert abs(predicted.ea_gain_db - figures["ea_gain_db"]) <= 6.0

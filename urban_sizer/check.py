@@ -66,17 +66,21 @@ def loop_figures(figures: dict[str, float]) -> dict[str, float]:
 
 
 def loop_rows(point: dict, netlist: Path) -> list[tuple[str, float, float]]:
-    """Amplifier gain, phase margin and crossover beside the pole model's, at the typical corner."""
+    """Amplifier gain, phase margin and crossover beside the pole model's, at the typical corner.
+
+    The schematic netlist has no series metal at the pass array, so the model leaves it out here too.
+    """
     corner = limits.load(LIMITS).corner("typical")
     key = f"{corner.process}_{corner.temp:g}"
     fit = kit.load()
+    schematic = poles.without_series_metal(point)
     rows = []
     for supply, load in LOOP_POINTS:
         where = f"{supply:g} V, {load * 1e3:g} mA"
         figures = loop_figures(bench.run(f"check/loop_{supply:g}_{load * 1e3:g}", "loop", netlist, corner,
                                          ["pm_deg", "crossover_hz", "ea_gain_db"],
                                          params={"vdd": supply, "iload": load}))
-        predicted = poles.predict(point, fit, key, supply, load)
+        predicted = poles.predict(schematic, fit, key, supply, load)
         rows += [
             (f"ea gain at {where} (dB)", predicted.ea_gain_db, figures["ea_gain_db"]),
             (f"phase margin at {where} (deg)", predicted.pm_deg, figures["pm_deg"]),
@@ -103,4 +107,8 @@ def run(block: str, point: dict) -> list[str]:
     for name, expected, simulated in rows:
         shown = f"{expected:10.4g}" if expected is not None else f"{'-':>10}"
         lines.append(f"{name:36} {shown} {simulated:10.4g}")
+    metal = point["pass"]
+    lines.append(f"Loop predictions are of the schematic, without the pass array's {metal['vin_side_ohm']:g} Ohm "
+                 f"(VIN side) and {metal['vout_side_ohm']:g} Ohm (VOUT side) of series metal that the design "
+                 "point's predictions include.")
     return lines

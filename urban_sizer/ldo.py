@@ -41,7 +41,10 @@ CHOICES = {
     # otherwise reach the poles that the amplifier's wiring capacitance makes.
     "driver": {"l_um": 0.5, "overdrive": 0.25, "clamp_margin": 1.5, "cascode_headroom": 0.15,
                "degeneration_ohm": 300.0, "degeneration_w_um": 2.0},
-    "pass": {"w_um": 8000.0, "units": 16, "finger_um": 50.0, "l_um": 0.45, "width_margin": 1.5},
+    # The series metal of the pass array stays near the first layout's 0.63 and 0.70 Ohm, because its
+    # degeneration of the pass device holds the phase margin at fast_cold, 3.6 V and 20 mA.
+    "pass": {"w_um": 8000.0, "units": 16, "finger_um": 50.0, "l_um": 0.45, "width_margin": 1.5,
+             "vin_side_ohm": 0.65, "vout_side_ohm": 0.65},
     "wiring_mv": 20.0,
     "shifter_pull_up": 1.2e-6,
     "ramp": {"time": 25e-6, "tail_w_um": 0.5, "tail_l_um": 6.0, "pair_w_um": 8.0, "pair_l_um": 8.0,
@@ -82,10 +85,14 @@ def size_pass(specification: Limits, fit: dict, choices: dict) -> dict:
     if chosen["w_um"] < width_min * chosen["width_margin"]:
         raise SizingError(f"pass width {chosen['w_um']} um is under {chosen['width_margin']} x the "
                           f"{width_min:.0f} um that {dropout * 1e3:.0f} mV at {load_max * 1e3:g} mA needs")
+    for side in ("vin_side_ohm", "vout_side_ohm"):
+        if not chosen[side] > 0:
+            raise SizingError(f"the pass array's {side} of {chosen[side]} Ohm cannot be drawn")
     fingers_per_unit = round(chosen["w_um"] / chosen["units"] / chosen["finger_um"])
     return {"units": chosen["units"], "w_um": eq.snap(chosen["w_um"] / chosen["units"]), "l_um": chosen["l_um"],
             "ng": fingers_per_unit, "w_total_um": chosen["w_um"], "w_min_um": round(width_min, 1),
-            "vsd_v": round(vsd, 4), "weakest_ua_per_um": round(per_um * 1e6, 3)}
+            "vsd_v": round(vsd, 4), "weakest_ua_per_um": round(per_um * 1e6, 3),
+            "vin_side_ohm": chosen["vin_side_ohm"], "vout_side_ohm": chosen["vout_side_ohm"]}
 
 
 def pass_gate_for_load(fit_point: dict, w_um: float, l_um: float, load: float, vsd: float) -> float:

@@ -4,9 +4,12 @@ Each device's bias follows from the design point's mirror ratios and resistors, 
 interpolation of the kit's square-law constants for weak and moderate inversion. The devices'
 conductances and gate capacitances then fill a nodal admittance matrix of the whole regulator,
 which is solved on a frequency grid with the loop broken at VSENSE as the loop bench breaks it.
-The poles and zeros are the generalised eigenvalues of the same matrices.
+The pass array's series metal on its VIN and VOUT sides, taken from the design point, adds two
+internal nodes and drops part of VSD and VSG. The poles and zeros are the generalised eigenvalues
+of the same matrices.
 """
 
+import copy
 import math
 import re
 from dataclasses import dataclass, field
@@ -55,22 +58,33 @@ CORNER_KEY = re.compile(r"^(tt|ss|ff|sf|fs)_(-?\d+(?:\.\d+)?)$")
 NODES = ("vout", "esr", "vsense", "fb", "ref_ramp", "cs", "sa", "sb", "d_ref", "d_fb", "mz", "ea_out",
          "sink_low", "fold_low", "p5", "xd", "xs", "gate")
 FIXED = ("gnd", "vin")
+PASS_SOURCE, PASS_DRAIN = "pass_source", "pass_drain"
 
 
 class ModelError(SizingError):
     pass
 
 
-def need(point: dict, *path: str) -> float:
-    """A positive number from the design point, or an error that names its key."""
+def need(point: dict, *path: str, zero: bool = False) -> float:
+    """A positive number from the design point, or zero where ZERO allows it, or an error that names its key."""
     value = point
     for key in path:
         if not isinstance(value, dict) or key not in value:
             raise ModelError(f"the design point has no {'.'.join(path)}")
         value = value[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-        raise ModelError(f"the design point's {'.'.join(path)} is not a positive number: {value!r}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (value >= 0 if zero else value > 0):
+        wanted = "a number of zero or more" if zero else "a positive number"
+        raise ModelError(f"the design point's {'.'.join(path)} is not {wanted}: {value!r}")
     return float(value)
+
+
+def without_series_metal(point: dict) -> dict:
+    """A copy of POINT with the pass array joined straight to VIN and VOUT, as the schematic draws it."""
+    for side in ("vin_side_ohm", "vout_side_ohm"):
+        need(point, "pass", side, zero=True)
+    changed = copy.deepcopy(point)
+    changed["pass"].update(vin_side_ohm=0.0, vout_side_ohm=0.0)
+    return changed
 
 
 def corner_constants(fit: dict, corner: str) -> tuple[dict, float]:
@@ -183,8 +197,9 @@ def small_signal(device: Mos, vg: float, vs: float, vd: float) -> SmallSignal:
 class Network:
     """Nodal conductance and capacitance matrices over named nodes."""
 
-    def __init__(self):
-        self.names = list(FIXED) + list(NODES)
+    def __init__(self, nodes: tuple[str, ...] = NODES):
+        self.nodes = tuple(nodes)
+        self.names = list(FIXED) + list(self.nodes)
         self.index = {name: position for position, name in enumerate(self.names)}
         size = len(self.names)
         self.g = np.zeros((size, size))
@@ -232,6 +247,7 @@ class Prediction:
     pm_deg: float
     ea_gain_db: float
     loop_gain_dc_db: float
+    loop_gain_10k_db: float
     psrr_10k_db: float
     psrr_100k_db: float
     poles_hz: list = field(default_factory=list)
@@ -284,6 +300,8 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     feedforward = need(point, "divider", "feedforward_side_um") ** 2 * eq.CMIM_FF_PER_UM2 * 1e-15
     units = need(point, "pass", "units")
     passing = device_of(fit_point, vt, "hv_pmos", need(point, "pass", "w_um") * units, need(point, "pass", "l_um"))
+    source_metal = need(point, "pass", "vin_side_ohm", zero=True)
+    drain_metal = need(point, "pass", "vout_side_ohm", zero=True)
 
     # Currents. The design point's bias current holds at every corner: the model does not follow its drift.
     bias = need(point, "currents", "bias_ua") * 1e-6
@@ -297,9 +315,14 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     second = diode_current * mirror(point, "sink", "load_ref")
     folded = diode_current * mirror(point, "fold_n", "load_fb")
 
-    # Pass device, gate diode and driver
-    vsd = vin - VOUT
-    vsg = passing.gate_for(load + VOUT / (2 * leg), 0.0, vsd)
+    # Pass device, gate diode and driver. The bias is counted down from VIN, where the pass device's
+    # well and the gate diode sit, so the series metal raises vsg by the VIN-side drop.
+    pass_current = load + VOUT / (2 * leg)
+    pass_source = pass_current * source_metal
+    pass_drain = vin - VOUT - pass_current * drain_metal
+    if not pass_drain > pass_source:
+        raise ModelError(f"VIN of {vin} V leaves nothing across the pass device after its series metal")
+    vsg = passing.gate_for(pass_current, pass_source, pass_drain)
     gate_diode, cascode, drive = mos("gate_diode"), mos("cascode"), mos("drive")
     drive_current = gate_diode.current(vsg, 0.0, vsg) + vsg / kohm("gate")
     xd = cascode.source_for(drive_current, EN_HIGH, vin - vsg)
@@ -327,8 +350,16 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     ramp_out = mos("ramp_out")
     ramp_gate = ramp_out.gate_for(bias * mirror(point, "ramp_tail", "bias_diode") / 2, 0.0, 1.0)
 
-    network = Network()
-    network.mos("vout", "gate", "vin", "vin", small_signal(passing, vsg, 0.0, vsd))
+    # A side of zero resistance joins the pass device straight to its port.
+    source_node = PASS_SOURCE if source_metal > 0 else "vin"
+    drain_node = PASS_DRAIN if drain_metal > 0 else "vout"
+    internal = tuple(node for node in (source_node, drain_node) if node in (PASS_SOURCE, PASS_DRAIN))
+    network = Network(NODES + internal)
+    network.mos(drain_node, "gate", source_node, "vin", small_signal(passing, vsg, pass_source, pass_drain))
+    if source_metal > 0:
+        network.resistor("vin", PASS_SOURCE, source_metal)
+    if drain_metal > 0:
+        network.resistor(PASS_DRAIN, "vout", drain_metal)
     network.capacitor("vout", "esr", COUT)
     network.resistor("esr", "gnd", ESR)
     network.resistor("vsense", "fb", leg)
@@ -364,7 +395,7 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     network.resistor("mz", "d_ref", kohm("zero"))
 
     for node, value in (wiring or {}).items():
-        if node not in NODES:
+        if node not in network.nodes:
             raise ModelError(f"no node {node!r} for wiring capacitance")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
             raise ModelError(f"wiring capacitance {value!r} at {node} is not a capacitance")
@@ -372,7 +403,7 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
 
     figures = {"bias_ua": bias * 1e6, "tail_ua": tail_current * 1e6, "diode_ua": diode_current * 1e6,
                "second_stage_ua": second * 1e6, "drive_ua": drive_current * 1e6, "vsg_v": vsg,
-               "ea_out_v": ea_out}
+               "ea_out_v": ea_out, "pass_source_v": pass_source, "pass_drain_v": pass_drain}
     return network, figures
 
 
@@ -382,7 +413,7 @@ def solve(network: Network, frequency: float, inputs: dict[str, float], probe: t
     Without a probe, VSENSE is joined to VOUT.
     """
     y = network.g + 2j * math.pi * frequency * network.c
-    unknown = [network.index[name] for name in NODES]
+    unknown = [network.index[name] for name in network.nodes]
     fixed = [network.index[name] for name in FIXED]
     known = np.array([inputs.get(name, 0.0) for name in FIXED], dtype=complex)
     size = len(unknown)
@@ -390,7 +421,7 @@ def solve(network: Network, frequency: float, inputs: dict[str, float], probe: t
     matrix[:size, :size] = y[np.ix_(unknown, unknown)]
     rhs = np.zeros(size + 1, dtype=complex)
     rhs[:size] = -y[np.ix_(unknown, fixed)] @ known
-    sense, out = NODES.index("vsense"), NODES.index("vout")
+    sense, out = network.nodes.index("vsense"), network.nodes.index("vout")
     matrix[sense, size] = 1.0
     matrix[out, size] = -1.0
     matrix[size, sense] = 1.0
@@ -399,7 +430,7 @@ def solve(network: Network, frequency: float, inputs: dict[str, float], probe: t
         rhs[size] = probe[0]
         rhs[sense] += probe[1]
     solution = np.linalg.solve(matrix, rhs)
-    voltages = {name: solution[position] for position, name in enumerate(NODES)}
+    voltages = {name: solution[position] for position, name in enumerate(network.nodes)}
     return voltages, solution[size]
 
 
@@ -418,7 +449,7 @@ def margin(frequencies: np.ndarray, loop: np.ndarray) -> tuple[float, float]:
 
 
 def _held(network: Network, held: str) -> tuple[list[str], np.ndarray, np.ndarray]:
-    names = [name for name in NODES if name != held]
+    names = [name for name in network.nodes if name != held]
     free = [network.index[name] for name in names]
     return names, network.g[np.ix_(free, free)], network.c[np.ix_(free, free)]
 
@@ -481,6 +512,7 @@ def predict(point: dict, fit: dict, corner: str = "tt_27", vin: float = 3.6, loa
     return Prediction(
         corner=corner, vin=vin, load=load, crossover_hz=crossover, pm_deg=phase_margin,
         ea_gain_db=20 * math.log10(ea_gain), loop_gain_dc_db=20 * math.log10(abs(loop[0])),
+        loop_gain_10k_db=float(np.interp(4.0, np.log10(FREQUENCIES), 20 * np.log10(np.abs(loop)))),
         psrr_10k_db=float(np.interp(4.0, np.log10(FREQUENCIES), ripple_db)),
         psrr_100k_db=float(np.interp(5.0, np.log10(FREQUENCIES), ripple_db)),
         poles_hz=poles(network),
