@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import design, limits, sim
 from .equations import SizingError
+from .parasitics import ParasiticsError
 
 BLOCKS = ("ldo",)
 
@@ -52,6 +53,14 @@ def command_check(arguments) -> None:
         print(line)
 
 
+def command_parasitics(arguments) -> None:
+    from . import parasitics
+    header = Path(arguments.header) if arguments.header else None
+    folder = Path(arguments.folder) if arguments.folder else None
+    for line in parasitics.run(Path(arguments.netlist), Path(arguments.design), header, folder):
+        print(line, flush=True)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="urban-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -62,6 +71,7 @@ def main(argv: list[str] | None = None) -> int:
         ("netlist", command_netlist, "netlist the schematics with xschem"),
         ("layout", command_layout, "draw the layout with Magic"),
         ("check", command_check, "quick simulations beside the sizer's predictions"),
+        ("parasitics", command_parasitics, "wiring of the amplifier's nodes and the pass array's series resistance"),
     ]:
         sub = commands.add_parser(name, help=text)
         sub.add_argument("block", choices=BLOCKS)
@@ -70,11 +80,16 @@ def main(argv: list[str] | None = None) -> int:
         if name == "emit":
             sub.add_argument("--design", help="design point to read")
             sub.add_argument("--out", help="folder to render into")
+        if name == "parasitics":
+            sub.add_argument("--netlist", default="build/extracted/ldo.spice", help="extracted netlist to read")
+            sub.add_argument("--design", default="design/ldo.toml", help="design point with the pass array's resistance")
+            sub.add_argument("--header", help="corner header to include in place of the typical corner")
+            sub.add_argument("--folder", help="folder for the ngspice run, kept as it is")
         sub.set_defaults(handler=handler)
     arguments = parser.parse_args(argv)
     try:
         arguments.handler(arguments)
-    except (limits.LimitsError, design.DesignError, sim.SimulationError, SizingError) as error:
+    except (limits.LimitsError, design.DesignError, sim.SimulationError, SizingError, ParasiticsError) as error:
         print(f"urban-sizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,12 @@
+* ldo, extracted-style case: fb 21 fF above d_ref 13 fF, every other node 2 fF
+.subckt ldo VIN VSS VOUT VSENSE VREF EN
+C1 xcore_d_ref__a_1_1t0 VSS 13f
+C2 xcore_d_fb VSS 2f
+C3 xcore_mz VSS 2f
+C4 ea_out__label8xt4 VSS 2f
+C5 xcore_p5 VSS 2f
+C6 pb VSS 2f
+C7 xcore_s1 VSS 2f
+C8 xcore_nbl VSS 2f
+C9 fb__label6xn6 VSS 21f
+.ends ldo

@@ -1,0 +1,13 @@
+* ldo, extracted-style case: pb as both xcore_pb and pb
+.subckt ldo VIN VSS VOUT VSENSE VREF EN
+C1 xcore_d_ref__a_1_1t0 VSS 21f
+C2 xcore_d_fb VSS 2f
+C3 xcore_mz VSS 2f
+C4 ea_out__label8xt4 VSS 2f
+C5 xcore_p5 VSS 2f
+C6 pb VSS 2f
+C7 xcore_s1 VSS 2f
+C8 xcore_nbl VSS 2f
+C9 fb__label6xn6 VSS 13f
+C10 xcore_pb__a_2_2t0 VSS 1f
+.ends ldo
