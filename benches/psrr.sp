@@ -9,6 +9,9 @@ Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.
 .options klu
+* Magic's substrate mesh joins some pieces of a net only through teraohms, on which the
+* transient Newton solve stalled. 1 TOhm from every node to ground adds 4 nA to IQ at typical.
+.options rshunt=1e12
 .include operating_point.inc
 
 * Start the DC solve from the regulated point; the check still refuses a transient fallback.

@@ -33,16 +33,29 @@ pr::device RDEGEN_REF1 rppd {w 1.0 l 40.65} {p cs m rdegen_ref_1 b VSS}
 pr::device RDEGEN_REF2 rppd {w 1.0 l 40.65} {p rdegen_ref_1 m sa b VSS}
 pr::device RDEGEN_FB1 rppd {w 1.0 l 40.65} {p cs m rdegen_fb_1 b VSS}
 pr::device RDEGEN_FB2 rppd {w 1.0 l 40.65} {p rdegen_fb_1 m sb b VSS}
-pr::device MIN_REF sg13_lv_pmos {w 40.0 l 1.0 ng 4} {d d_ref g ref_ramp s sa b cs}
-pr::device MIN_FB sg13_lv_pmos {w 40.0 l 1.0 ng 4} {d d_fb g fb s sb b cs}
-pr::device MLOAD_REF sg13_lv_nmos {w 2.0 l 3.0 ng 1} {d d_ref g d_ref s VSS b VSS}
-pr::device MLOAD_FB sg13_lv_nmos {w 2.0 l 3.0 ng 1} {d d_fb g d_fb s VSS b VSS}
-pr::device MBLEED_REF sg13_lv_nmos {w 18.0 l 16.0 ng 9} {d d_ref g nbl s VSS b VSS}
-pr::device MBLEED_FB sg13_lv_nmos {w 18.0 l 16.0 ng 9} {d d_fb g nbl s VSS b VSS}
+pr::device MIN_REF1 sg13_lv_pmos {w 20.0 l 1.0 ng 2} {d d_ref g ref_ramp s sa b cs}
+pr::device MIN_REF2 sg13_lv_pmos {w 20.0 l 1.0 ng 2} {d d_ref g ref_ramp s sa b cs}
+pr::device MIN_FB1 sg13_lv_pmos {w 20.0 l 1.0 ng 2} {d d_fb g fb s sb b cs}
+pr::device MIN_FB2 sg13_lv_pmos {w 20.0 l 1.0 ng 2} {d d_fb g fb s sb b cs}
+pr::device MPAIR_DUMMY1 sg13_lv_pmos {w 10.0 l 1.0 ng 1} {d cs g cs s cs b cs}
+pr::device MPAIR_DUMMY2 sg13_lv_pmos {w 10.0 l 1.0 ng 1} {d cs g cs s cs b cs}
+pr::device MLOAD_REF1 sg13_lv_nmos {w 1.0 l 3.0 ng 1} {d d_ref g d_ref s VSS b VSS}
+pr::device MLOAD_REF2 sg13_lv_nmos {w 1.0 l 3.0 ng 1} {d d_ref g d_ref s VSS b VSS}
+pr::device MLOAD_FB1 sg13_lv_nmos {w 1.0 l 3.0 ng 1} {d d_fb g d_fb s VSS b VSS}
+pr::device MLOAD_FB2 sg13_lv_nmos {w 1.0 l 3.0 ng 1} {d d_fb g d_fb s VSS b VSS}
+pr::device MLOAD_DUMMY1 sg13_lv_nmos {w 1.0 l 3.0 ng 1} {d VSS g VSS s VSS b VSS}
+pr::device MLOAD_DUMMY2 sg13_lv_nmos {w 1.0 l 3.0 ng 1} {d VSS g VSS s VSS b VSS}
+pr::device MBLEED_REF1 sg13_lv_nmos {w 6.0 l 16.0 ng 3} {d d_ref g nbl s VSS b VSS}
+pr::device MBLEED_FB1 sg13_lv_nmos {w 6.0 l 16.0 ng 3} {d d_fb g nbl s VSS b VSS}
+pr::device MBLEED_REF2 sg13_lv_nmos {w 6.0 l 16.0 ng 3} {d d_ref g nbl s VSS b VSS}
+pr::device MBLEED_FB2 sg13_lv_nmos {w 6.0 l 16.0 ng 3} {d d_fb g nbl s VSS b VSS}
+pr::device MBLEED_REF3 sg13_lv_nmos {w 6.0 l 16.0 ng 3} {d d_ref g nbl s VSS b VSS}
+pr::device MBLEED_FB3 sg13_lv_nmos {w 6.0 l 16.0 ng 3} {d d_fb g nbl s VSS b VSS}
 
 pr::device MREPLICA_TAIL sg13_hv_pmos {w 1.98 l 2.0 ng 1} {d csr g pb s VIN b VIN}
 pr::device MREPLICA_IN sg13_lv_pmos {w 16.0 l 0.5 ng 2} {d nbl g ref_ramp s csr b csr}
-pr::device MREPLICA_DIODE sg13_lv_nmos {w 8.0 l 16.0 ng 4} {d nbl g nbl s VSS b VSS}
+pr::device MREPLICA_DIODE1 sg13_lv_nmos {w 4.0 l 16.0 ng 2} {d nbl g nbl s VSS b VSS}
+pr::device MREPLICA_DIODE2 sg13_lv_nmos {w 4.0 l 16.0 ng 2} {d nbl g nbl s VSS b VSS}
 
 pr::device MSINK sg13_lv_nmos {w 16.0 l 3.0 ng 8} {d sink_low g d_ref s VSS b VSS}
 pr::device MSINK_CASCODE sg13_hv_nmos {w 4.0 l 1.0 ng 1} {d ea_out g s1 s sink_low b VSS}
@@ -142,22 +155,25 @@ pr::device CFEEDFORWARD1 cap_cmim {w 25.8 l 25.8} {t VSENSE b fb}
 pr::device TIE_VSS1 ptap {} {b VSS}
 pr::device TIE_VSS2 ptap {} {b VSS}
 pr::device TIE_VSS3 ptap {} {b VSS}
+pr::device TIE_VSS4 ptap {} {b VSS}
+pr::device TIE_VSS5 ptap {} {b VSS}
+pr::device TIE_VSS6 ptap {} {b VSS}
 pr::device TIE_VIN1 ntap {} {b VIN}
 pr::device TIE_VIN2 ntap {} {b VIN}
 pr::device TIE_VIN3 ntap {} {b VIN}
+pr::row {TIE_VSS1 TIE_VIN1 MBIAS_DIODE MBIAS_SOURCE MBIAS_FOLLOWER MBIAS_NMOS MSTART MBIAS_OFF MRAMP_TAIL MRAMP_REF MRAMP_OUT MRAMP_DIODE MRAMP_MIRROR MRAMP_RESET MSHIFT_N MINV_N MINV_P MSHIFT_P CRAMP1} -narrow
+pr::row {TIE_VSS2 MBLEED_REF1 MBLEED_REF2 MBLEED_REF3 MREPLICA_DIODE1} -narrow
+pr::row {TIE_VSS3 MBLEED_FB1 MBLEED_FB2 MBLEED_FB3 MREPLICA_DIODE2} -narrow
+pr::row {TIE_VSS4 MLOAD_DUMMY1 MLOAD_REF1 MLOAD_FB1 MLOAD_FB2 MLOAD_REF2 MLOAD_DUMMY2 MSINK MFOLD_N MSINK_CASCODE MFOLD_CASCODE MEA_OFF MDRIVE MCASCODE TIE_VSS5} -narrow
+pr::row {TIE_VIN2 MTAIL MPAIR_DUMMY1 MIN_REF1 MIN_FB1 MIN_FB2 MIN_REF2 MPAIR_DUMMY2 CFEEDFORWARD1 MFOLD_DIODE MSOURCE MREPLICA_TAIL MREPLICA_IN MGATE_OFF TIE_VIN3} -narrow
+pr::row {RZERO14 RZERO13 RZERO12 RZERO11 RZERO10 RZERO9 RZERO8 RZERO7 RZERO6 RZERO5 RZERO4 RZERO3 RZERO2 RZERO1 RDEGEN_REF1 RDEGEN_REF2 RDEGEN_FB1 RDEGEN_FB2 CMILLER1 CMILLER2 RGATE1 RDRIVE1 MGATE_DIODE RBIAS1 RBIAS2 RBIAS3 RBIAS4 RBIAS5 RBIAS6 RBIAS7 RBIAS8 RBIAS9 RBIAS10 RBIAS11 RBIAS12 RBIAS13} -narrow -gap 0.6
+pr::row {RDUMMY_LEFT1 RTOP1 RTOP2 RTOP3 RTOP4 RTOP5 RTOP6 RTOP7 RTOP8 RTOP9 RTOP10 RTOP11 RTOP12 RTOP13 RTOP14 RTOP15 RTOP16 RBOTTOM1 RBOTTOM2 RBOTTOM3 RBOTTOM4 RBOTTOM5 RBOTTOM6 RBOTTOM7 RBOTTOM8 RBOTTOM9 RBOTTOM10 RBOTTOM11 RBOTTOM12 RBOTTOM13 RBOTTOM14 RBOTTOM15 RBOTTOM16 RDUMMY_RIGHT1 CMILLER3 CMILLER4 TIE_VSS6} -narrow -gap 0.6
 
-pr::row {MPASS1 MPASS2 MPASS3 MPASS4}
-pr::row {MPASS5 MPASS6 MPASS7 MPASS8}
-pr::row {MPASS9 MPASS10 MPASS11 MPASS12}
-pr::row {MPASS13 MPASS14 MPASS15 MPASS16}
-pr::row {TIE_VSS1 TIE_VIN1 MBIAS_DIODE MBIAS_SOURCE MBIAS_FOLLOWER MBIAS_NMOS MSTART MBIAS_OFF MSHIFT_N MSHIFT_P MINV_P MINV_N MRAMP_TAIL MRAMP_REF MRAMP_OUT MRAMP_DIODE MRAMP_MIRROR MRAMP_RESET} -narrow
-pr::row {TIE_VSS2 TIE_VIN2 MTAIL MIN_REF MIN_FB MLOAD_REF MLOAD_FB MREPLICA_TAIL MREPLICA_IN MREPLICA_DIODE MSINK MSINK_CASCODE MFOLD_N MFOLD_CASCODE MFOLD_DIODE MSOURCE MDRIVE MCASCODE MGATE_DIODE MGATE_OFF MEA_OFF} -narrow
-pr::row {TIE_VSS3 TIE_VIN3 MBLEED_REF MBLEED_FB} -narrow
-pr::row {RDEGEN_REF1 RDEGEN_REF2 RDEGEN_FB1 RDEGEN_FB2 RGATE1 RDRIVE1 RBIAS1 RBIAS2 RBIAS3 RBIAS4 RBIAS5 RBIAS6 RBIAS7 RBIAS8 RBIAS9 RBIAS10 RBIAS11 RBIAS12 RBIAS13 RZERO1 RZERO2 RZERO3 RZERO4 RZERO5 RZERO6 RZERO7 RZERO8 RZERO9 RZERO10 RZERO11 RZERO12 RZERO13 RZERO14 RDUMMY_LEFT1 RTOP1 RTOP2 RTOP3 RTOP4 RTOP5 RTOP6 RTOP7 RTOP8 RTOP9 RTOP10 RTOP11 RTOP12 RTOP13 RTOP14 RTOP15 RTOP16 RBOTTOM1 RBOTTOM2 RBOTTOM3 RBOTTOM4 RBOTTOM5 RBOTTOM6 RBOTTOM7 RBOTTOM8 RBOTTOM9 RBOTTOM10 RBOTTOM11 RBOTTOM12 RBOTTOM13 RBOTTOM14 RBOTTOM15 RBOTTOM16 RDUMMY_RIGHT1} -narrow
-pr::row {CFEEDFORWARD1 CRAMP1 CMILLER1 CMILLER2 CMILLER3 CMILLER4} -narrow
+pr::tie {MPAIR_DUMMY1 MPAIR_DUMMY2 MLOAD_DUMMY1 MLOAD_DUMMY2}
 
-pr::width VIN 20.0
-pr::width VOUT 20.0
+pr::column_order {d_ref d_fb fb p5 nbl cs sa sb mz ea_out pb s1} {VIN gate}
+pr::quiet {d_ref d_fb fb p5 mz ea_out nbl pb s1 cs}
+pr::pass_array {MPASS1 MPASS2 MPASS3 MPASS4 MPASS5 MPASS6 MPASS7 MPASS8 MPASS9 MPASS10 MPASS11 MPASS12 MPASS13 MPASS14 MPASS15 MPASS16} 4 0.65 0.65
 
 pr::label VIN
 pr::label VSS
@@ -169,5 +185,12 @@ pr::label fb
 pr::label ref_ramp
 pr::label ea_out
 pr::label gate
+pr::label d_ref
+pr::label d_fb
+pr::label mz
+pr::label p5
+pr::label pb
+pr::label s1
+pr::label nbl
 
 pr::finish
