@@ -5,7 +5,6 @@ namespace eval pr {
     variable outdir "."
     variable devices
     variable rows {}
-    variable narrow_rows {}
     variable row_gaps {}
     variable first_columns {}
     variable last_columns {}
@@ -33,7 +32,6 @@ proc pr::begin {name {dir .}} {
     variable cell $name
     variable outdir [file normalize $dir]
     variable rows {}
-    variable narrow_rows {}
     variable row_gaps {}
     variable labels {}
     variable first_columns {}
@@ -68,11 +66,9 @@ proc pr::device {name kind params nets} {
     set devices($name) [dict create kind $kind params $params nets $nets]
 }
 
-# A -narrow row draws every track at the default width, whatever pr::width set,
-# and -gap sets the space between the row's devices.
+# A row's -gap sets the space between its devices.
 proc pr::row {names args} {
     variable rows
-    variable narrow_rows
     variable row_gaps
     variable devices
     variable device_gap
@@ -81,17 +77,14 @@ proc pr::row {names args} {
             error "row names unknown device $name"
         }
     }
-    set narrow 0
     set gap $device_gap
     while {[llength $args]} {
         set args [lassign $args option]
         switch -- $option {
-            -narrow { set narrow 1 }
             -gap { set args [lassign $args gap] }
             default { error "unknown row option $option" }
         }
     }
-    lappend narrow_rows $narrow
     lappend row_gaps $gap
     lappend rows $names
 }
@@ -144,10 +137,10 @@ proc pr::label {net {text ""}} {
     lappend labels [list $net [expr {$text eq "" ? $net : $text}]]
 }
 
-proc pr::net_width {net {narrow 0}} {
+proc pr::net_width {net} {
     variable widths
     variable track_width
-    if {!$narrow && [info exists widths($net)]} {
+    if {[info exists widths($net)]} {
         return $widths($net)
     }
     return $track_width
@@ -395,7 +388,6 @@ proc pr::find_local_nets {} {
 
 proc pr::place_all {} {
     variable rows
-    variable narrow_rows
     variable row_gaps
     variable devices
     variable device_gap
@@ -440,8 +432,7 @@ proc pr::place_all {} {
     set y 0.0
     set channels {}
     for {set c 0} {$c <= $count} {incr c} {
-        set narrow [lindex $narrow_rows [expr {min($c, $count - 1)}]]
-        set tracks [pr::stack_tracks $from_below($c) $from_above($c) $y $narrow]
+        set tracks [pr::stack_tracks $from_below($c) $from_above($c) $y]
         lappend channels [lindex $tracks 1]
         if {$c == $count} {
             break
@@ -493,7 +484,7 @@ proc pr::place_all {} {
 # only the row below uses lie lowest and nets that only the row above uses
 # highest, so a strap never crosses a track of the other row's straps. Local
 # nets whose spans do not meet share a track, packed from the left.
-proc pr::stack_tracks {below above y {narrow 0}} {
+proc pr::stack_tracks {below above y} {
     variable track_space
     variable wide_space
     variable track_width
@@ -525,7 +516,7 @@ proc pr::stack_tracks {below above y {narrow 0}} {
             }
         }
         foreach net $globals {
-            set state [pr::add_track $state $net [pr::net_width $net $narrow] out]
+            set state [pr::add_track $state $net [pr::net_width $net] out]
         }
         foreach level [pr::pack_locals $locals] {
             set state [pr::add_track $state $level $track_width out]
