@@ -143,8 +143,8 @@ Third review of the plan
 ------------------------
 
 The third review measured the extracted regulator at the locked corners, split the loop gain at low line
-into its stages, and tried the plan's PSRR remedy by simulation. Only the finding that this table lists
-is built so far. The others stand with the open items in ``signoff/pending``.
+into its stages, and tried the plan's PSRR remedy by simulation. Only the findings that this table lists
+are built so far. The others stand with the open items in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -155,6 +155,35 @@ is built so far. The others stand with the open items in ``signoff/pending``.
      - Severity
      - Fix
      - Covered by
+   * - 12
+     - The extracted block read a loop gain at 10 kHz of 30.5 dB at slow_hot, 1.5 V, 20 mA against
+       34.8 dB on the schematic. A lumped 0.63 Ohm on the VIN side and 0.70 Ohm on the VOUT side of
+       the pass device reproduced the extracted figure, while 100 fF more on every high-impedance
+       amplifier node changed it by 0.0 dB. That node capacitance, 111 to 190 fF, cost about 22 deg
+       of phase margin at fast_cold, 3.6 V, 20 mA instead.
+     - major
+     - The array's series resistance is a design value. The design point records 0.65 Ohm a side,
+       the pole model puts it in series with the pass device's source and drain, and the layout
+       draws it as a serpentine in every unit of a four by four array. The compact layout labels
+       each high-impedance node and keeps it as a quiet net.
+     - The project's own parasitics bench reads both from the extracted netlist in every sign-off run,
+       for the rows pass_vin_side and pass_vout_side (the design value within 20%) and node_wiring (30
+       fF), and the fault vin_serpentine_doubled must fail pass_vin_side. In the sign-off run of commit
+       2ac3ea2 on 25 December 2026 the sides read 0.701 and 0.648 Ohm and the worst node, nbl, 331.8 fF,
+       so node_wiring stands open in ``signoff/pending``, and the regulator layout report gives each
+       node and the reasons. ``tests/test_parasitics.py`` holds the script to hand-written netlists and
+       to a wire drawn in Magic, and ``tests/test_poles.py`` the model to a hand calculation of the
+       degenerated pass device.
+   * - 14
+     - The loop bench on the extracted block at ff, -40 C, 3.6 V, 20 mA read 43.4 deg with res and
+       cap at wcs, against 50.7 deg at the locked fast_cold, whose res is at bcs.
+     - major
+     - The project's own configuration adds that crossing as the corner fast_cold_wcs, and the
+       compact layout's lighter nodes restore the margin.
+     - The sign-off's phase_margin row at fast_cold_wcs, both supplies and five loads. In the sign-off
+       run of commit 2ac3ea2 on 25 December 2026 the least margin there is 64.9 deg, at 3.6 V and 20 mA,
+       and at the locked fast_cold 69.7 deg. The loop bench on a new drawing of the first layout (commit
+       7b3794e) read 43.4 deg at the new corner and 50.7 deg at fast_cold.
    * - 16
      - When gmin and source stepping both fail, ngspice 45 runs a short transient and hands its last
        step to the analysis as the operating point, and the benches measured that state as if it

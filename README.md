@@ -39,8 +39,11 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs on the 
 | psrr | psrr_10k_db, psrr_100k_db | VOUT ripple over VIN ripple at 20 mA |
 | load_step | undershoot_mv, fom_ns | VOUT for a 0.1 to 20 mA step with a 10 us edge |
 | restart | vout_error_pct | a DC solve started from VOUT = 0.47 V at 0.1 and 20 mA, for the project's own row dc_restart |
+| parasitics | worst_wiring_ff, vin_side_error_pct, vout_side_error_pct | `urban-sizer parasitics` on the extracted netlist: the wiring capacitance of each high-impedance amplifier node, and the pass array's series resistance on each side from an operating point at 20 mA, for the project's own rows node_wiring, pass_vin_side and pass_vout_side |
 
 Every load folds back below 0.2 V, so a starved pass device gives a failing number and not a voided run. The tests in `tests/test_benches.py` run each bench on a toy regulator whose figures follow from a hand calculation, and `tests/test_review.py` runs the design review's headroom and starved-pass cases on the schematic netlist.
+
+The project's own configuration adds the corner fast_cold_wcs (ff, -40 C, 3.6 V, res and cap at wcs) to the locked corners, because the design review found the least phase margin of eight crossings there, and every row holds at it.
 
 ### Operating-point check
 
@@ -57,26 +60,52 @@ When gmin and source stepping both fail, ngspice falls back to a short transient
 
 The benches start the DC solve from the regulated point with a nodeset, and the restart bench starts it from VOUT = 0.47 V instead. `tests/test_operating_point.py` tests the check alone and feeds every bench toy circuits that cannot regulate.
 
+The benches shunt every node to ground with 1 TOhm (`.options rshunt=1e12`). Magic's substrate mesh joins some pieces of a net only through resistors of 1e10 to 1e15 Ohm, and on the extracted netlist of the compact layout the transient Newton solve stalled there. The load_step bench ran out of its 30 minutes at four corners, and the first 100 ns of its transient at typical took 67 s, against 0.6 s with the shunt. The shunt adds 4 nA to the quiescent current at typical.
+
 ### Loop study
 
 `make loop-stages`, run after a sign-off run and outside CI, splits the loop gain T at 10 kHz and 20 mA into the divider, the amplifier, the driver and the pass stage, at every corner and both ends of the line, on the netlist that the sign-off extracted. It also gives the open-loop VIN ripple at VOUT, ea_out and the gate, and the crossover, and writes them into `doc/reports/loop_stages.md`. `tests/test_loop_stages.py` checks each stage against a hand calculation on toy loops, and holds the sum of the stages to T within 0.5 dB on the schematic at slow_hot and 1.5 V.
 
 `.ci/run` installs what it uses, runs the tests, builds every view from source, runs `signoff run` on each configuration, and prints the open items and the time of each run.
 
+## Layout
+
+`templates/magic/ldo.tcl.j2` says which device goes where, and `layout/place_route.tcl` draws it with Magic. Everything comes from the design point, so a new sizing redraws the block.
+
+The pass device is a grid of its units, four by four, on the left of the block. Each unit's sources and drains join two Metal3 combs over its fingers. From each comb a serpentine leads to the TopMetal1 straps, in Metal4 on the VIN side and in Metal5 on the VOUT side, and its length sets the array's series resistance on that side to the design point's `vin_side_ohm` and `vout_side_ohm`, shared evenly by the units. The VIN straps join a bar on the block's top edge and the VOUT straps one on its bottom edge, where the two pins are. The gate runs in a Metal3 track above each row of units to the gate column.
+
+The rest of the block stands in rows to the right of a strip of Metal4 columns, one for each net that reaches more than one channel. Two neighbouring rows share the channel between them, and a net that both use gets one Metal3 track there. The amplifier's high-impedance nodes and ref_ramp are quiet nets, whose tracks and columns keep 1.2 um from their neighbours and lie next to the row that they serve. The ground's tracks and column are 2 um wide, because the driver's current flows in them past the foot of the divider. The input pair and the diode loads are split in halves and placed common-centroid (ABBA) with a dummy at each end, and the dummies' terminals are strapped to their own guard rings. The bleeders interleave in two rows. Each high-impedance node carries a label, so that the extracted netlist keeps its name.
+
+| Row, bottom to top | Devices |
+|---|---|
+| 1 | bias, reference ramp and the ramp capacitor |
+| 2, 3 | the bleeders and the replica diode, interleaved |
+| 4 | the loads, the second stage's input and cascodes, the driver |
+| 5 | the tail, the input pair, the feed-forward capacitor, the fold diode and second-stage source, the replica, the enable level shifter and inverter |
+| 6 | the nulling resistor, the degeneration, gate and driver resistors, half the Miller capacitor, the gate diode, the bias resistor |
+| 7 | the feedback divider with its dummies, the other half of the Miller capacitor |
+
+`tests/test_layout.py` checks the serpentine's sizing in tclsh against a hand calculation. The regulator layout report in `doc/reports` compares the block with the first layout.
+
 ## Status
 
-The regulator is laid out and extracted. The sign-off run of `.ci/run` on a clean clone of commit 4919276 on 25 December 2026 ended SIGNOFF OPEN, with DRC, LVS, extraction and all five planted faults passing. No bench of the design found its operating point out of regulation. The worst figures are those of the run of 24 December 2026, and every figure agrees within 0.005 in its unit with a run made earlier that day, before the benches started their DC solve from the regulated point.
+The regulator is laid out as a compact block and extracted. The sign-off run of commit 2ac3ea2 on 25 December 2026 ended SIGNOFF OPEN, with DRC, LVS and extraction passing. Five of its six planted faults fail as they must, and start_device_removed, which no longer fails dc_restart on this drawing, stands open in `signoff/pending`. No bench of the design found its operating point out of regulation.
 
 | Row | Limit | Worst after extraction | Where |
 |---|---|---|---|
-| vout_accuracy | 1.5 % | 0.307 % | fast_hot |
-| vout_accuracy_mismatch | 1.5 % | 0.642 % | typical, sample 9 of 40 |
-| dropout | 200 mV | 168.6 mV | slow_hot |
-| quiescent_current | 40 uA | 34.2 uA | fast_cold, 3.6 V |
-| phase_margin | 45 deg | 50.7 deg | fast_cold, 3.6 V, 20 mA |
-| ea_gain | 60 dB | 67.6 dB | fast_hot, 1.5 V, 20 mA |
-| psrr_10k | -50 dB | -29.2 dB, not met | slow_hot, 1.5 V, 20 mA |
-| dc_restart, the project's own | 1.5 % | 0.307 % | fast_hot, 1.5 V, 20 mA |
+| vout_accuracy | 1.5 % | 0.224 % | fast_hot |
+| vout_accuracy_mismatch | 1.5 % | 0.556 % | typical, sample 8 of 40 |
+| dropout | 200 mV | 169.2 mV | slow_hot |
+| quiescent_current | 40 uA | 34.1 uA | fast_cold, 3.6 V |
+| phase_margin | 45 deg | 55.0 deg | fast_hot, 1.5 V, 0.1 mA |
+| ea_gain | 60 dB | 68.0 dB | fast_hot, 1.5 V, 0.1 mA |
+| psrr_10k | -50 dB | -28.9 dB, not met | slow_hot, 1.5 V, 20 mA |
+| dc_restart, the project's own | 1.5 % | 0.224 % | fast_hot, 1.5 V, 20 mA |
+| node_wiring, the project's own | 30 fF | 331.8 fF on nbl, not met | every corner |
+| pass_vin_side, the project's own | within 20 % of 0.65 Ohm | +7.9 % | sf_cold |
+| pass_vout_side, the project's own | within 20 % of 0.65 Ohm | -0.3 % | sf_cold |
+
+At the project's corner fast_cold_wcs the least phase margin is 64.9 deg, at 3.6 V and 20 mA. The block is 125,344 um2.
 
 PSRR at 10 kHz is met at 3.6 V and missed at every corner at 1.5 V, where the pass device has only 300 mV across it. The PSRR attempt reports in `doc/reports` record the three attempts. `signoff/pending` lists this row and every part of the specification that is not built yet.
 

@@ -1,6 +1,6 @@
 # The loop at 10 kHz, stage by stage
 
-We split the regulator's loop gain T at 10 kHz and 20 mA into its four stages, on the schematic and on the extracted block, to see where the PSRR at low line is lost. The study deck is `studies/loop_stages.sp`. `make loop-stages` runs it at every corner and both ends of the line and writes the table in the loop-stages report, which comes from the extracted netlist of the second sign-off run of 25 December 2026. That run started every DC solve from the regulated point, and its figures differ from those of the first run of the day by at most 0.005 in each row's unit.
+We split the regulator's loop gain T at 10 kHz and 20 mA into its four stages, on the schematic and on the extracted block, to see where the PSRR at low line is lost. The study deck is `studies/loop_stages.sp`. `make loop-stages` runs it at every corner and both ends of the line and writes the table in the loop-stages report. These notes read the first layout's table, from the extracted netlist of the second sign-off run of 25 December 2026, which started every DC solve from the regulated point. The report now holds the compact layout's table, from the sign-off run at commit 2ac3ea2, and the regulator layout report compares the two.
 
 ## Low line at slow_hot
 
@@ -11,7 +11,7 @@ We split the regulator's loop gain T at 10 kHz and 20 mA into its four stages, o
 
 The schematic row comes from `tests/test_loop_stages.py` in a run of 25 December 2026. The extraction costs 4.3 dB of T, all of it in the driver and the pass stage. The amplifier and the divider hardly move.
 
-## What the table shows
+## What the first layout's table showed
 
 - The open-loop ripple at VOUT is 0.0 to 3.5 dB at 1.5 V at every corner, so PSRR at 10 kHz is close to the negative of T. The sign-off's psrr_10k figure of -29.2 dB at slow_hot agrees with 1.2 dB less 30.5 dB. At 3.6 V the open-loop ripple is -7.1 to -9.3 dB.
 - With the loop open, the gate follows VIN to within 0.1 to 0.7 dB at every corner, so the gate diode passes nearly all of the VIN ripple to the pass device.
