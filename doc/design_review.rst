@@ -171,9 +171,9 @@ are built so far. The others stand with the open items in ``signoff/pending``.
        fF), and the fault vin_serpentine_doubled must fail pass_vin_side. In the sign-off run of commit
        2ac3ea2 on 25 December 2026 the sides read 0.701 and 0.648 Ohm and the worst node, nbl, 331.8 fF,
        so node_wiring stands open in ``signoff/pending``, and the regulator layout report gives each
-       node and the reasons. ``tests/test_parasitics.py`` holds the script to hand-written netlists and
-       to a wire drawn in Magic, and ``tests/test_poles.py`` the model to a hand calculation of the
-       degenerated pass device.
+       node and the reasons. ``tests/test_parasitics.py`` holds the script to small netlists in
+       ``tests/cases`` and to a wire drawn in Magic, and ``tests/test_poles.py`` the model to a hand
+       calculation of the degenerated pass device.
    * - 14
      - The loop bench on the extracted block at ff, -40 C, 3.6 V, 20 mA read 43.4 deg with res and
        cap at wcs, against 50.7 deg at the locked fast_cold, whose res is at bcs.

@@ -1,4 +1,4 @@
-"""The wiring and pass-resistance measurement on hand-written netlists, a toy pass array and a wire drawn in Magic."""
+"""The wiring and pass-resistance measurement on small netlists in tests/cases, a toy pass array and a wire drawn in Magic."""
 
 import re
 import subprocess
