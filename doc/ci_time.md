@@ -32,6 +32,6 @@ Each fault that fails a spec row rebuilds the block from the patched design poin
 
 ## Total
 
-The benches and faults take about 2,850 CPU seconds, which is 24 minutes on 2 cores. DRC, LVS and extraction of the block add about 2 minutes, and installing, testing and building every view from source about 3 minutes. We therefore expect a CI run of about 29 minutes on 2 cores, under the 45 minutes we allow the sign-off. CI_RUNS
+The benches and faults take about 2,850 CPU seconds, which is 24 minutes on 2 cores. DRC, LVS and extraction of the block add about 2 minutes, and installing, testing and building every view from source about 3 minutes. We therefore expect a CI run of about 29 minutes on 2 cores, under the 45 minutes we allow the sign-off. A run of `.ci/run` on a clean clone of commit 85a88d6 on 25 December 2026, held to 2 cores with taskset and an empty HOME, took 22 minutes 21 seconds in all, of which the sign-off took 21 minutes 29 seconds. It ran beside a second clone's run on the other 6 cores, which took 14 minutes 54 seconds. The benches ran faster than the per-run sum above suggests, so the sum is a bound rather than a forecast.
 
 The extracted netlist is large (about 4,400 resistors and 320 devices), so every bench sets `.options klu`. With the Sparse 1.3 solver and 10 um pass fingers one line_load run of the first layout took about 150 s, which would have put the sign-off far over the budget.

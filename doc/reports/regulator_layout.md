@@ -8,7 +8,7 @@ The new layout is one rectangle. The pass device is a grid of four by four units
 
 ## Runs
 
-The first layout is the one at commit 7b3794e. Its sign-off figures come from the sign-off run in the checkout of 25 December 2026 that the README's status table at that commit reports. Its node wiring, its array drops and its phase margin at the new corner come from a new drawing of that commit on 25 December 2026, extracted with `signoff extract`, read with `urban-sizer parasitics`, and simulated with `signoff sim signoff/ldo.toml loop --corner fast_cold_wcs` after the corner was added to that copy's configuration.
+The first layout is the one at commit 7b3794e. Its sign-off figures come from the sign-off run in the checkout of 25 December 2026 that the status table of the project's readme reports at that commit. Its node wiring, its array drops and its phase margin at the new corner come from a new drawing of that commit on 25 December 2026, extracted with `signoff extract`, read with `urban-sizer parasitics`, and simulated with `signoff sim signoff/ldo.toml loop --corner fast_cold_wcs` after the corner was added to that copy's configuration.
 
 The new layout's figures come from the sign-off run of commit 2ac3ea2 on 25 December 2026, in which the parasitics bench runs at every corner.
 
@@ -52,13 +52,13 @@ PSRR at 1.5 V stays within 2 dB of the first layout, and the phase margin at fas
 
 ## What the redraw found
 
-Three things came up between the first drawing of the compact block and the one above, and each is now part of the generator.
+Three things came up between the first drawing of the compact block and the one above, and each changed the generator or the benches.
 
-The first drawing put the enable inverter, whose output sits at VIN, beside the reference ramp, and 18 fF coupled VIN ripple onto ref_ramp. In the loop-stages study the open-loop VIN ripple at VOUT at typical, 3.6 V read -1.8 dB, against -8.7 dB on the first layout, and PSRR at 3.6 V missed at most corners (-44.1 dB at slow_hot). Taking only ref_ramp's extracted capacitors out of that netlist brought the ripple down to -16.3 dB. Taking out those of VIN, of the gate, of VOUT and VSENSE, of fb, of cs, of sa and sb, or of the amplifier's other nodes in three groups left it within 1.1 dB. The level shifter and inverter moved to the pair's row, ref_ramp became a quiet net, and the study then read -9.9 dB.
+The early drawings put the enable inverter, whose output sits at VIN, beside the reference ramp, and 18 fF coupled VIN ripple onto ref_ramp. In the loop-stages study on the second drawing the open-loop VIN ripple at VOUT at typical, 3.6 V read -1.8 dB, against -8.7 dB on the first layout, and PSRR at 3.6 V missed at most corners (-44.1 dB at slow_hot). Taking only ref_ramp's extracted capacitors out of that netlist brought the ripple down to -16.3 dB. Taking out those of VIN, of the gate, of VOUT and VSENSE, of fb, of cs, of sa and sb, or of the amplifier's other nodes in three groups left it within 1.1 dB. The level shifter and inverter moved to the pair's row, ref_ramp became a quiet net, and the study then read -9.9 dB.
 
-The same drawing left 118.6 Ohm of narrow ground metal between the VSS pin and the foot of the feedback divider, and the driver's current raised the divider's ground by a few millivolts. VOUT at typical, 3.6 V read 1.1959 V at 20 mA and 1.1992 V at 0.1 mA. With 2 um ground tracks and column the divider sits 35.3 Ohm from the pin, and the same operating points read 1.1993 and 1.2001 V.
+The third drawing left 118.6 Ohm of narrow ground metal between the VSS pin and the foot of the feedback divider, and the driver's current raised the divider's ground by a few millivolts. VOUT at typical, 3.6 V read 1.1959 V at 20 mA and 1.1992 V at 0.1 mA. With 2 um ground tracks and column the divider sits 35.3 Ohm from the pin, and the same operating points read 1.1993 and 1.2001 V.
 
-Transient runs on the compact block stalled in ngspice. The load_step bench ran out of its 30 minutes at four corners, and at typical 2 us of its transient took 590 s, where the first layout's netlist took 2.6 s. Magic's substrate mesh joins some pieces of VSS only through resistors of 1e10 to 1e15 Ohm, and `.options rshunt=1e12` in every bench brought the first 100 ns from 67 s down to 0.6 s. The NMOS dummies beside the loads first looked like the cause, because dropping them from that netlist made it fast too. The next drawing, however, stalled with every dummy dropped and ran fast with the shunt.
+Transient runs on the first drawing stalled in ngspice. The load_step bench ran out of its 30 minutes at four corners, and at typical 2 us of its transient took 590 s, where the first layout's netlist took 2.6 s. Magic's substrate mesh joins some pieces of VSS only through resistors of 1e10 to 1e15 Ohm, and `.options rshunt=1e12` in every bench brought the first 100 ns from 67 s down to 0.6 s. The NMOS dummies beside the loads first looked like the cause, because dropping them from that netlist made it fast too. A later drawing, however, stalled with every dummy dropped and ran fast with the shunt.
 
 ## Targets not reached
 
