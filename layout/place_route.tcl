@@ -344,7 +344,6 @@ proc pr::orient_row {row} {
 proc pr::find_local_nets {} {
     variable rows
     variable devices
-    variable device_gap
     variable labels
     variable widths
     variable local_spans
@@ -390,7 +389,6 @@ proc pr::place_all {} {
     variable rows
     variable row_gaps
     variable devices
-    variable device_gap
     variable row_gap
     variable cell
     variable channels
@@ -485,8 +483,6 @@ proc pr::place_all {} {
 # highest, so a strap never crosses a track of the other row's straps. Local
 # nets whose spans do not meet share a track, packed from the left.
 proc pr::stack_tracks {below above y} {
-    variable track_space
-    variable wide_space
     variable track_width
     variable local_spans
     # Quiet nets lie next to their own row, where their straps are shortest.
