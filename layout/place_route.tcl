@@ -1035,6 +1035,21 @@ proc pr::draw_array {} {
     pr::paint_box metal5 [expr {$vc0 - 0.7}] [expr {$vin_bar0 + 1.0}] [expr {$vc1 + 0.7}] [expr {$vin_bar0 + 3.0}]
     pr::paint_box via5 [expr {$vc0 - 0.5}] [expr {$vin_bar0 + 1.2}] [expr {$vc1 + 0.5}] [expr {$vin_bar0 + 2.8}]
 
+    # Where the amplifier group senses VOUT, the VOUT bar reaches to its column, which drops to it.
+    if {[dict exists $columns VOUT]} {
+        lassign [dict get $columns VOUT] oc0 oc1
+        pr::paint_box metal6 $grid_x0 $vout_bar0 [expr {$oc1 + 1.5}] $vout_bar1
+        set vout_low 1e9
+        foreach box [dict get $track_boxes VOUT] {
+            set vout_low [expr {min($vout_low, [lindex $box 1])}]
+        }
+        pr::paint_box metal4 $oc0 [expr {$vout_bar1 - 3.0}] $oc1 $vout_low
+        pr::paint_box metal4 [expr {$oc0 - 0.7}] [expr {$vout_bar1 - 3.0}] [expr {$oc1 + 0.7}] [expr {$vout_bar1 - 1.0}]
+        pr::paint_box via4 [expr {$oc0 - 0.5}] [expr {$vout_bar1 - 2.8}] [expr {$oc1 + 0.5}] [expr {$vout_bar1 - 1.2}]
+        pr::paint_box metal5 [expr {$oc0 - 0.7}] [expr {$vout_bar1 - 3.0}] [expr {$oc1 + 0.7}] [expr {$vout_bar1 - 1.0}]
+        pr::paint_box via5 [expr {$oc0 - 0.5}] [expr {$vout_bar1 - 2.8}] [expr {$oc1 + 0.5}] [expr {$vout_bar1 - 1.2}]
+    }
+
     set label_places(VIN) [list metal6 [expr {$grid_x0 + 4.0}] [expr {($vin_bar0 + $vin_bar1) / 2.0}]]
     set label_places(VOUT) [list metal6 [expr {$grid_x0 + 4.0}] [expr {($vout_bar0 + $vout_bar1) / 2.0}]]
 }

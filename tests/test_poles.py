@@ -138,7 +138,7 @@ def test_wiring_at_the_gate_lowers_the_gate_pole():
         prediction = poles.predict(POINT, FIT, "tt_27", 3.6, 20e-3, wiring=wiring)
         return min(abs(frequency) for frequency, node in prediction.poles_hz if node == "gate")
 
-    assert gate_pole({"gate": 10e-12}) < 0.7 * gate_pole({})
+    assert gate_pole({"gate": 22e-12}) < 0.7 * gate_pole({})
 
 
 def with_series_metal(vin_side: float, vout_side: float) -> dict:

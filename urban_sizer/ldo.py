@@ -39,12 +39,17 @@ CHOICES = {
     "gate_ratio": 266.7,
     # The driver's source resistor lowers its transconductance at 20 mA, where the crossover would
     # otherwise reach the poles that the amplifier's wiring capacitance makes.
-    "driver": {"l_um": 0.5, "overdrive": 0.25, "clamp_margin": 1.5, "cascode_headroom": 0.15,
+    "driver": {"l_um": 0.5, "overdrive": 0.215, "clamp_margin": 2.0, "cascode_headroom": 0.15,
                "degeneration_ohm": 300.0, "degeneration_w_um": 2.0},
     # The series metal of the pass array stays near the first layout's 0.63 and 0.70 Ohm, because its
     # degeneration of the pass device holds the phase margin at fast_cold, 3.6 V and 20 mA.
-    "pass": {"w_um": 8000.0, "units": 16, "finger_um": 50.0, "l_um": 0.45, "width_margin": 1.5,
+    "pass": {"w_um": 16000.0, "units": 16, "finger_um": 50.0, "l_um": 0.45, "width_margin": 1.5,
              "vin_side_ohm": 0.65, "vout_side_ohm": 0.65},
+    # The reference runs at 1.78 times the hold cascode's full-load current density, which sets the gate
+    # diode's drain a little below the null where it cancels the pass device's output conductance. The
+    # forced-VOUT sweep of the pass stage keeps that conductance positive at every corner and sample.
+    "hold": {"w_um": 222.0, "l_um": 1.0, "fingers": 8, "reference_density": 1.78, "reference_units": 2,
+             "sink_l_um": 4.0, "sink_w_um": 2.0},
     "wiring_mv": 20.0,
     "shifter_pull_up": 1.2e-6,
     "ramp": {"time": 25e-6, "tail_w_um": 0.5, "tail_l_um": 6.0, "pair_w_um": 8.0, "pair_l_um": 8.0,
@@ -211,9 +216,8 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     slow_hot = fit["ss_125"]
     vsg_dropout = pass_gate_for_load(slow_hot, pass_device["w_total_um"], pass_device["l_um"], load_max,
                                      pass_device["vsd_v"])
-    diode_ratio = diode_w / choices["pass"]["l_um"]
-    sink_needed = (saturation_current(slow_hot["hv_pmos_short"], diode_ratio, vsg_dropout)
-                   + vsg_dropout / (gate_resistor * eq.RPPD_SHEET["wcs"] / eq.RPPD_SHEET["typ"]))
+    diode_share = load_max * diode_w / pass_device["w_total_um"]
+    sink_needed = diode_share + vsg_dropout / (gate_resistor * eq.RPPD_SHEET["wcs"] / eq.RPPD_SHEET["typ"])
     driver = choices["driver"]
     cascode_overdrive = EN_HIGH - slow_hot["hv_nmos"]["vth"] - driver["cascode_headroom"]
     if cascode_overdrive <= 0.1:
@@ -224,6 +228,16 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     devices["drive"] = mos("sg13_hv_nmos", drive_ratio * driver["l_um"], driver["l_um"], 2)
     devices["cascode"] = mos("sg13_hv_nmos", cascode_ratio * driver["l_um"], driver["l_um"])
     devices["gate_off"] = mos("sg13_hv_pmos", 2.0, 0.45)
+
+    # Gate diode hold: a cascode whose gate sits one reference VSG below VOUT.
+    hold = choices["hold"]
+    reference_current = hold["reference_units"] * bias
+    reference_w = hold["w_um"] * reference_current / diode_share / hold["reference_density"]
+    devices["hold"] = mos("sg13_hv_pmos", hold["w_um"], hold["l_um"], hold["fingers"])
+    devices["hold_reference"] = mos("sg13_hv_pmos", reference_w, hold["l_um"])
+    devices["hold_bias"] = mos("sg13_hv_pmos", mirror_w, mirror["l_um"])
+    devices["hold_diode"] = mos("sg13_hv_nmos", hold["sink_w_um"], hold["sink_l_um"])
+    devices["hold_sink"] = mos("sg13_hv_nmos", hold["sink_w_um"] * hold["reference_units"], hold["sink_l_um"])
     devices["ea_off"] = mos("sg13_hv_nmos", 1.0, 0.45)
 
     # Reference ramp: its tail charges the ramp capacitor from 0 to VREF in the ramp time.
@@ -257,6 +271,7 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
         "first_stage_ua": tail + bias,
         "second_stage_ua": 2 * second,
         "driver_ua": vsg_light / gate_resistor + light / choices["gate_ratio"],
+        "hold_ua": bias + reference_current,
         "divider_ua": VOUT / (2 * leg),
         "enable_and_ramp_ua": shifter + ramp_tail,
     }
@@ -272,6 +287,7 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
         "block": {"name": "ldo", "vout_v": VOUT, "vref_v": VREF},
         "currents": {"bias_ua": round(bias * 1e6, 3), "tail_ua": round(tail * 1e6, 3),
                      "second_stage_ua": round(second * 1e6, 3), "sink_dropout_ua": round(sink_needed * 1e6, 2),
+                     "hold_reference_ua": round(reference_current * 1e6, 3),
                      "ramp_ua": round(ramp_tail * 1e6, 4)},
         "pass": pass_device,
         "devices": devices,
@@ -311,12 +327,11 @@ def predicted_dropout(point: dict, pass_device: dict, devices: dict, diode_w: fl
     cascode = devices["cascode"]
     clamp = saturation_current(point["hv_nmos"], cascode["w_um"] / cascode["l_um"],
                                EN_HIGH - choices["driver"]["cascode_headroom"])
-    diode_ratio = diode_w / choices["pass"]["l_um"]
-
-    def sink(vsg):
-        return saturation_current(point["hv_pmos_short"], diode_ratio, vsg) + vsg / gate_resistor - clamp
-
-    vsg_max = brentq(sink, 0.0, 5.0)
+    # The held gate diode carries its share of the load at any VSG, and the gate resistor takes the rest,
+    # until the gate reaches ground, near VOUT below VIN in dropout.
+    vsg_max = min((clamp - load * diode_w / pass_device["w_total_um"]) * gate_resistor, VOUT)
+    if vsg_max <= 0:
+        raise SizingError("the sink clamp cannot carry the gate diode's share of the full load")
     constants = point["hv_pmos_short"]
     kprime = constants["kprime"] * 1e-6
     overdrive = vsg_max - constants["vth"]

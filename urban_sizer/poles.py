@@ -324,7 +324,9 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
         raise ModelError(f"VIN of {vin} V leaves nothing across the pass device after its series metal")
     vsg = passing.gate_for(pass_current, pass_source, pass_drain)
     gate_diode, cascode, drive = mos("gate_diode"), mos("cascode"), mos("drive")
-    drive_current = gate_diode.current(vsg, 0.0, vsg) + vsg / kohm("gate")
+    held = gate_hold(point, mos, vin, vsg)
+    diode_drain = held["dd"] if held else vsg
+    drive_current = gate_diode.current(vsg, 0.0, diode_drain) + vsg / kohm("gate")
     xd = cascode.source_for(drive_current, EN_HIGH, vin - vsg)
     drive_degeneration = kohm("drive")
     xs = drive_current * drive_degeneration
@@ -354,6 +356,8 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     source_node = PASS_SOURCE if source_metal > 0 else "vin"
     drain_node = PASS_DRAIN if drain_metal > 0 else "vout"
     internal = tuple(node for node in (source_node, drain_node) if node in (PASS_SOURCE, PASS_DRAIN))
+    if held:
+        internal += ("dd", "vc")
     network = Network(NODES + internal)
     network.mos(drain_node, "gate", source_node, "vin", small_signal(passing, vsg, pass_source, pass_drain))
     if source_metal > 0:
@@ -366,7 +370,12 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     network.resistor("fb", "gnd", leg)
     network.capacitor("vsense", "fb", feedforward)
 
-    network.mos("gate", "gate", "vin", "vin", small_signal(gate_diode, vsg, 0.0, vsg))
+    if held:
+        network.mos("dd", "gate", "vin", "vin", small_signal(gate_diode, vsg, 0.0, held["dd"]))
+        network.mos("gate", "vc", "dd", "vin", small_signal(mos("hold"), held["vc"], held["dd"], vsg))
+        network.mos("vc", "vc", "vout", "vin", small_signal(mos("hold_reference"), held["vc"], vin - VOUT, held["vc"]))
+    else:
+        network.mos("gate", "gate", "vin", "vin", small_signal(gate_diode, vsg, 0.0, vsg))
     network.resistor("gate", "vin", kohm("gate"))
     network.mos("gate", "gnd", "xd", "gnd", small_signal(cascode, EN_HIGH, xd, vin - vsg))
     network.mos("xd", "ea_out", "xs", "gnd", small_signal(drive, ea_out, xs, xd))
@@ -405,6 +414,29 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
                "second_stage_ua": second * 1e6, "drive_ua": drive_current * 1e6, "vsg_v": vsg,
                "ea_out_v": ea_out, "pass_source_v": pass_source, "pass_drain_v": pass_drain}
     return network, figures
+
+
+def gate_hold(point: dict, mos, vin: float, vsg: float) -> dict | None:
+    """Where the hold cascode holds the gate diode's drain: its drain, the cascode's gate, in volts below VIN.
+
+    None where the gate sits too near VOUT for the cascode to conduct forward, and the diode is plain.
+    """
+    if "hold" not in point.get("devices", {}):
+        return None
+    vc = mos("hold_reference").gate_for(need(point, "currents", "hold_reference_ua") * 1e-6, vin - VOUT)
+    diode, hold = mos("gate_diode"), mos("hold")
+    drain = vin - VOUT
+    for _ in range(50):
+        if not vsg > drain:
+            return None
+        try:
+            moved = hold.source_for(diode.current(vsg, 0.0, drain), vc, vsg)
+        except ModelError:
+            return None
+        if abs(moved - drain) < 1e-7:
+            break
+        drain = moved
+    return {"dd": drain, "vc": vc}
 
 
 def solve(network: Network, frequency: float, inputs: dict[str, float], probe: tuple[float, float] | None):

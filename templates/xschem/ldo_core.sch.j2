@@ -68,7 +68,7 @@
 {{ device("MDRIVE", 0, 8, d="xd", g="EA_OUT", s="xs", b="VSS") }}
 {{ chain("RDRIVE", 6, 8, top="xs", bottom="VSS") }}
 {{ device("MCASCODE", 1, 8, d="GATE", g="EN", s="xd", b="VSS") }}
-{{ device("MGATE_DIODE", 2, 8, d="GATE", g="GATE", s="VIN", b="VIN") }}
+{{ device("MGATE_DIODE", 2, 8, d="dd", g="GATE", s="VIN", b="VIN") }}
 {{ chain("RGATE", 3, 8, top="GATE", bottom="VIN") }}
 {{ device("MGATE_OFF", 4, 8, d="GATE", g="en_hv", s="VIN", b="VIN") }}
 {{ device("MEA_OFF", 5, 8, d="EA_OUT", g="enb", s="VSS", b="VSS") }}
@@ -85,3 +85,10 @@
 {{ device("MRAMP_MIRROR", 4, 10, d="REF_RAMP", g="rq", s="VSS", b="VSS") }}
 {{ draw.cap_cmim("CRAMP", x=5, y=10, w=design.capacitors.ramp.side_um, l=design.capacitors.ramp.side_um, plus="REF_RAMP", minus="VSS") }}
 {{ device("MRAMP_RESET", 6, 10, d="REF_RAMP", g="enb", s="VSS", b="VSS") }}
+
+{#- gate diode hold #}
+{{ device("MHOLD", 0, 11, d="GATE", g="vc", s="dd", b="VIN") }}
+{{ device("MHOLD_REFERENCE", 1, 11, d="vc", g="vc", s="VOUT", b="VIN") }}
+{{ device("MHOLD_SINK", 2, 11, d="vc", g="hn", s="VSS", b="VSS") }}
+{{ device("MHOLD_DIODE", 3, 11, d="hn", g="hn", s="VSS", b="VSS") }}
+{{ device("MHOLD_BIAS", 4, 11, d="hn", g="pb", s="VIN", b="VIN") }}
