@@ -77,12 +77,16 @@ let ea_gain_db = db(ac1.v(xdut.ea_out)[0] / ea_input[0])
 let gate_over_ea_db = db(ac1.v(xdut.gate)[0] / ac1.v(xdut.ea_out)[0])
 let loop_gain_dc_db = gain_db[0]
 
+* A loop gain that starts out negative is positive feedback at DC, whatever its margin reads.
+let positive_feedback = 1
+let positive_feedback = abs(phase_deg[0]) gt 90
+
 * both injections' operating points
 let op_fault = 1
 let op_fault = regulation_fault(op1.v(vout), 1.2, op1.v(xdut.ref_ramp), 0.6, op1.v(esr) / 10m) | regulation_fault(op2.v(vout), 1.2, op2.v(xdut.ref_ramp), 0.6, op2.v(esr) / 10m)
 
-* Out of regulation, every figure reads 0.
-if op_fault
+* Out of regulation or with positive feedback, every figure reads 0.
+if op_fault | positive_feedback
   let pm_deg = 0
   let crossover_hz = 0
   let crossings = 0
@@ -90,6 +94,6 @@ if op_fault
   let gate_over_ea_db = 0
   let loop_gain_dc_db = 0
 end
-print pm_deg crossover_hz crossings ea_gain_db gate_over_ea_db loop_gain_dc_db op_fault
+print pm_deg crossover_hz crossings ea_gain_db gate_over_ea_db loop_gain_dc_db op_fault positive_feedback
 .endc
 .end

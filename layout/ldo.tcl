@@ -118,7 +118,7 @@ pr::device MRAMP_REF sg13_lv_pmos {w 8.0 l 8.0 ng 1} {d rq g VREF s csq b csq}
 pr::device MRAMP_OUT sg13_lv_pmos {w 8.0 l 8.0 ng 1} {d ref_ramp g ref_ramp s csq b csq}
 pr::device MRAMP_DIODE sg13_hv_nmos {w 10.0 l 10.0 ng 1} {d rq g rq s VSS b VSS}
 pr::device MRAMP_MIRROR sg13_hv_nmos {w 10.0 l 10.0 ng 1} {d ref_ramp g rq s VSS b VSS}
-pr::device CRAMP1 cap_cmim {w 43.3 l 43.3} {t ref_ramp b VSS}
+pr::device CRAMP1 cap_cmim {w 61.2 l 61.2} {t ref_ramp b VSS}
 pr::device MRAMP_RESET sg13_hv_nmos {w 0.5 l 2.0 ng 1} {d ref_ramp g enb s VSS b VSS}
 
 pr::device RTOP1 rppd {w 1.0 l 58.04} {p VSENSE m rt1 b VSS}

@@ -81,6 +81,17 @@ def test_loop_reads_the_least_margin_of_two_crossings(case, loop_gain, worse):
     assert (figures["crossover_hz"] > 1e5) == (worse == "second")
 
 
+def test_loop_with_positive_feedback_at_dc_reads_no_margin(tmp_path):
+    """The toy with its amplifier's inputs swapped still sits at 600/499 V, within the operating-point check."""
+    netlist = tmp_path / "swapped.spice"
+    netlist.write_text((CASES / "toy_loop.spice").read_text().replace("ea_out ref_ramp fb 1m", "ea_out fb ref_ramp 1m"))
+    figures = bench.run("benches/loop_swapped", "loop", netlist, TYPICAL, ["pm_deg", "positive_feedback", "op_fault"],
+                        params={"iload": "0.1m"})
+    assert figures["op_fault"] == 0
+    assert figures["positive_feedback"] == 1
+    assert figures["pm_deg"] == 0
+
+
 def test_loop_without_gain_reads_no_margin(tmp_path):
     netlist = tmp_path / "weak.spice"
     netlist.write_text((CASES / "toy_loop.spice").read_text().replace("ea_out ref_ramp fb 1m", "ea_out ref_ramp fb 1n"))
@@ -150,3 +161,120 @@ def test_load_step_of_a_toy_regulator_with_output_resistance(tmp_path):
     assert figures["undershoot_mv"] == pytest.approx(1.99, rel=0.01)
     expected = 1e9 * 100e-9 * 1.99e-3 / 20e-3 * (3.3 / 75e3) / 20e-3
     assert figures["fom_ns"] == pytest.approx(expected, rel=0.02)
+
+
+# The toy charges 100 nF at 12 mA to the band's edge at 1.188 V, less the 0.1 mA load above 0.2 V and
+# half of it below, and EN crosses 0.6 V 5 ns into its edge.
+TOY_CHARGE_US = 1e6 * 100e-9 * (0.2 / 11.95e-3 + 0.988 / 11.9e-3)
+
+
+@pytest.mark.parametrize("deck, delay_us", [("startup", 0.005), ("powerup", 10 * 1.4 / 3.3)])
+def test_start_of_the_toy_regulator(deck, delay_us):
+    figures = bench.run(f"benches/{deck}", deck, CASES / "toy_startup.spice", TYPICAL,
+                        ["settle_time_us", "inrush_ma", "settle_error_pct"], params={"iload": "0.1m"})
+    # The powerup toy starts when VIN passes 1.4 V on its way to 3.3 V in 10 us.
+    assert figures["op_fault"] == 0
+    assert figures["settle_time_us"] == pytest.approx(delay_us + TOY_CHARGE_US, abs=0.1)
+    assert figures["inrush_ma"] == pytest.approx(12 + 3.3 / 75e3 * 1e3, abs=0.01)
+    assert figures["settle_error_pct"] == pytest.approx(0, abs=0.001)
+    assert figures["peak_error_pct"] == pytest.approx(0, abs=0.001)
+
+
+@pytest.mark.parametrize("deck", ["startup", "powerup"])
+def test_overshoot_of_a_ringing_toy_just_past_the_bar(deck):
+    figures = bench.run(f"benches/{deck}_ringing", deck, CASES / "toy_startup_ringing.spice", TYPICAL,
+                        ["peak_error_pct"], params={"iload": "0.1m"})
+    damping = 15.925e3 / 2 * math.sqrt(1e-9 / 100e-3)
+    overshoot = math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+    assert overshoot == pytest.approx(0.016, abs=1e-4)
+    assert figures["peak_error_pct"] == pytest.approx(100 * overshoot, abs=0.01)
+    assert figures["peak_error_pct"] > 1.5
+    assert figures["settle_error_pct"] < 0.01
+
+
+def test_start_that_settles_just_outside_the_band(tmp_path):
+    netlist = tmp_path / "high.spice"
+    netlist.write_text((CASES / "toy_startup.spice").read_text().replace("(1.2 -", "(1.2 * 1.011 -"))
+    figures = bench.run("benches/startup_high", "startup", netlist, TYPICAL,
+                        ["settle_error_pct", "settle_time_us"], params={"iload": "0.1m"})
+    # 1.1% high is inside the operating-point check's 2% and outside the 1% band, for the whole 249 us.
+    assert figures["op_fault"] == 0
+    assert figures["settle_error_pct"] == pytest.approx(1.1, abs=0.001)
+    assert figures["peak_error_pct"] == pytest.approx(1.1, abs=0.001)
+    assert figures["settle_time_us"] == pytest.approx(249, abs=1e-6)
+
+
+def test_inrush_just_past_the_bar(tmp_path):
+    netlist = tmp_path / "strong.spice"
+    netlist.write_text((CASES / "toy_startup.spice").read_text().replace("min(12m,", "min(41m,"))
+    figures = bench.run("benches/startup_strong", "startup", netlist, TYPICAL, ["inrush_ma"], params={"iload": "0.1m"})
+    assert figures["inrush_ma"] == pytest.approx(41 + 3.3 / 75e3 * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("deck", ["startup", "powerup"])
+def test_start_that_never_regulates_fails_every_figure(deck):
+    figures = bench.run(f"benches/{deck}_weak", deck, CASES / "toy_startup.spice", TYPICAL,
+                        ["peak_error_pct", "settle_error_pct", "settle_time_us", "inrush_ma"], params={"iload": "20m"})
+    # 12 mA cannot carry the 20 mA load, which holds VOUT at 0.12 V.
+    assert figures["op_fault"] == 1
+    assert figures["peak_error_pct"] == 100
+    assert figures["settle_error_pct"] == 100
+    assert figures["settle_time_us"] == pytest.approx(249, abs=1e-6)
+    assert figures["inrush_ma"] == 1000
+
+
+@pytest.mark.parametrize("iload", ["0.1m", "20m"])
+def test_line_step_dip_of_a_toy_with_a_high_pass_from_vin(iload):
+    figures = bench.run(f"benches/line_step_{iload}", "line_step", CASES / "toy_line_step.spice", TYPICAL,
+                        ["line_step_error_pct", "line_step_dip_pct"], params={"iload": iload, "vdd": 3.6})
+    # 2.1 V in 10 us through 1 nF into 1 kOhm is 0.21 V, of which a tenth reaches VOUT; 20 mA through 1000 S adds 20 uV.
+    assert figures["op_fault"] == 0
+    assert figures["line_step_dip_pct"] == pytest.approx(100 * 0.021 / 1.2, abs=0.01)
+    assert figures["line_step_error_pct"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("case, old, new, error_pct, op_fault", [
+    ("sloped", "min(1.2, v(VIN, VSS) - 0.1)", "1.2 + 0.0192 / 2.1 * (v(VIN, VSS) - 3.6)", 1.6, 0),
+    ("starved", "v(VIN, VSS) - 0.1", "v(VIN, VSS) - 0.5", 100 * 0.2 / 1.2, 0),
+    ("low", "min(1.2,", "min(1.2 * 0.9,", 100, 1),
+])
+def test_line_step_that_ends_out_of_regulation_fails(tmp_path, case, old, new, error_pct, op_fault):
+    netlist = tmp_path / f"{case}.spice"
+    netlist.write_text((CASES / "toy_regulator.spice").read_text().replace(old, new))
+    figures = bench.run(f"benches/line_step_{case}", "line_step", netlist, TYPICAL,
+                        ["line_step_error_pct", "line_step_dip_pct"], params={"iload": "20m", "vdd": 3.6})
+    # VOUT falls with VIN and holds at 1.5 V: 1.6% low on a slope, 1.0 V with 0.5 V headroom, or 10% low from the start.
+    assert figures["op_fault"] == op_fault
+    assert figures["line_step_error_pct"] == pytest.approx(error_pct, abs=0.01)
+    assert figures["line_step_dip_pct"] == pytest.approx(error_pct, abs=0.01)
+    assert figures["line_step_error_pct"] > 1.5
+
+
+FAILING = {
+    "startup": {"peak_error_pct": 100, "settle_error_pct": 100, "inrush_ma": 1000},
+    "powerup": {"peak_error_pct": 100, "settle_error_pct": 100, "inrush_ma": 1000},
+    "line_step": {"line_step_error_pct": 100, "line_step_dip_pct": 100},
+}
+
+
+@pytest.mark.parametrize("deck, toy, params", [
+    ("startup", "toy_startup.spice", {"iload": "0.1m"}),
+    ("powerup", "toy_startup.spice", {"iload": "0.1m"}),
+    ("line_step", "toy_regulator.spice", {"iload": "20m", "vdd": 3.6}),
+])
+@pytest.mark.parametrize("broken", ["no_operating_point", "no_ramp"])
+def test_start_and_line_benches_out_of_regulation_read_failing_numbers(tmp_path, deck, toy, params, broken):
+    netlist = CASES / "toy_no_operating_point.spice"
+    if broken == "no_ramp":
+        netlist = tmp_path / "no_ramp.spice"
+        netlist.write_text((CASES / toy).read_text().replace("Rramp VREF ref_ramp 1\n", ""))
+    figures = bench.run(f"benches/{broken}_{deck}", deck, netlist, TYPICAL, [*FAILING[deck], "op_fault"], params=params)
+    assert figures["op_fault"] == 1
+    assert {name: figures[name] for name in FAILING[deck]} == FAILING[deck]
+
+
+@pytest.mark.parametrize("deck", ["startup", "powerup", "line_step"])
+def test_start_and_line_benches_fail_without_a_netlist(deck):
+    with pytest.raises(sim.SimulationError):
+        bench.run(f"benches/missing_{deck}", deck, CASES / "nothing.spice", TYPICAL, ["op_fault"],
+                  params={"iload": "0.1m"})

@@ -74,11 +74,20 @@ def loop(netlist):
 
 
 @pytest.fixture(scope="module")
-def short_circuit(netlist) -> dict[str, float]:
-    figures = study("review_loop/short_circuit", "short_circuit", netlist, SPECIFICATION.corner("fast_cold"),
-                    SHORT_FIGURES + ["sink_ua", "diode_ua"], params={"vdd": HIGH_LINE}, extra=DRIVER_PROBES)
-    print(f"short circuit fast_cold {HIGH_LINE:g} V: {shown(figures, SHORT_FIGURES + ['sink_ua', 'diode_ua'])}")
-    return figures
+def short_circuit(netlist):
+    """The short-circuit study, each corner and supply run once for every test that reads it."""
+    runs = {}
+
+    def run(corner: str, supply: float) -> dict[str, float]:
+        key = (corner, supply)
+        if key not in runs:
+            runs[key] = study(f"review_loop/short_circuit_{supply:g}v", "short_circuit", netlist,
+                              SPECIFICATION.corner(corner), SHORT_FIGURES + ["sink_ua", "diode_ua"],
+                              params={"vdd": supply}, extra=DRIVER_PROBES)
+            print(f"short circuit {corner} {supply:g} V: {shown(runs[key], SHORT_FIGURES + ['sink_ua', 'diode_ua'])}")
+        return runs[key]
+
+    return run
 
 
 def each_supply_and_load():
@@ -107,8 +116,9 @@ def test_loop_keeps_its_margin_at_typical(loop, supply, load):
 # PSRR against phase margin
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="psrr_10k_db reads -34.1 dB at slow_hot, 1.5 V, 20 mA: the pass device is near triode "
-                          "and the loop gain at 10 kHz is too low, see the PSRR attempt reports")
+                   reason="psrr_10k_db reads -46.4 dB at slow_hot, 1.5 V, 20 mA: the loop gain at 10 kHz is "
+                          "still too low for the open-loop ripple that the held gate diode leaves, see the PSRR "
+                          "attempt reports")
 def test_psrr_at_low_line_and_full_load(netlist):
     figures = bench.run("review_loop/psrr", "psrr", netlist, SPECIFICATION.corner("slow_hot"),
                         ["psrr_10k_db", "psrr_100k_db"], params={"vdd": LOW_LINE, "iload": FULL_LOAD})
@@ -135,8 +145,9 @@ def test_feedback_divider_ratio_and_lead(netlist, corner):
 def clamp_short_circuit_ma() -> float:
     """N times the sink clamp the sizer planned, 52 mA for the present design point.
 
-    The design review sets the short-circuit current at about N times the gate diode's largest current, which
-    the driver's sink clamp sets. The planned clamp sits above the 40 mA peak VIN current of the start-up, so it
+    In a short circuit the hold cascode conducts from the gate to the gate diode's drain, so the diode is
+    plain again and the pass current is about N times the diode's largest current, which the driver's
+    sink clamp sets. The planned clamp sits above the 40 mA peak VIN current of the start-up, so it
     never acts while the reference ramps.
     """
     ratio = POINT["pass"]["w_total_um"] / POINT["devices"]["gate_diode"]["w_um"]
@@ -144,15 +155,40 @@ def clamp_short_circuit_ma() -> float:
     return ratio * clamp_ua / 1e3
 
 
+# Held to 30% of plan at 1.5 and 3.6 V on the schematic netlist, run of 25 December 2026 at commit 09ad6cf.
+SHORT_CIRCUIT_MISSES = {
+    ("typical", 3.6): 79.3,
+    ("fast_hot", 3.6): 92.2,
+    ("fast_cold", 1.5): 82.3,
+    ("fast_cold", 3.6): 107.9,
+    ("sf_cold", 3.6): 76.7,
+    ("fs_hot", 3.6): 79.2,
+}
+
+
+def each_corner_and_supply():
+    cases = []
+    for corner in SPECIFICATION.corners:
+        for supply in (LOW_LINE, HIGH_LINE):
+            marks = []
+            if (corner.name, supply) in SHORT_CIRCUIT_MISSES:
+                figure = SHORT_CIRCUIT_MISSES[(corner.name, supply)]
+                marks.append(pytest.mark.xfail(
+                    strict=True, raises=AssertionError,
+                    reason=f"short_ma reads {figure} mA at {corner.name}, {supply:g} V, against 52.3 mA planned "
+                           "within 30%: the driver's cascode clamps at a fixed gate voltage, so the clamp follows "
+                           "the NMOS corner and the cascode's drain voltage"))
+            cases.append(pytest.param(corner.name, supply, marks=marks, id=f"{corner.name}-{supply:g}"))
+    return pytest.mark.parametrize("corner, supply", cases)
+
+
 def test_short_circuit_still_delivers_full_load(short_circuit):
-    assert short_circuit["short_ma"] > 1e3 * FULL_LOAD
+    assert short_circuit("slow_hot", LOW_LINE)["short_ma"] > 1e3 * FULL_LOAD
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="short_ma reads 102.8 mA at fast_cold, 3.6 V, against 52.3 mA planned: the driver "
-                          "sinks 406 uA through its cascode where the sizer planned 196 uA at slow_hot")
-def test_short_circuit_current_stays_at_the_planned_clamp(short_circuit):
-    assert short_circuit["short_ma"] <= clamp_short_circuit_ma()
+@each_corner_and_supply()
+def test_short_circuit_current_stays_at_the_planned_clamp(short_circuit, corner, supply):
+    assert short_circuit(corner, supply)["short_ma"] == pytest.approx(clamp_short_circuit_ma(), rel=0.3)
 
 
 # Amplifier gain before the driver

@@ -52,7 +52,9 @@ CHOICES = {
              "sink_l_um": 4.0, "sink_w_um": 2.0},
     "wiring_mv": 20.0,
     "shifter_pull_up": 1.2e-6,
-    "ramp": {"time": 25e-6, "tail_w_um": 0.5, "tail_l_um": 6.0, "pair_w_um": 8.0, "pair_l_um": 8.0,
+    # At 25 us the loop lagged the ramp by 40 mV at slow_cold, 1.5 V, and VOUT overshot 2.2% where the ramp
+    # stopped; at 0.1 mA only the load discharges that overshoot, at 1 mV/us.
+    "ramp": {"time": 50e-6, "tail_w_um": 0.5, "tail_l_um": 6.0, "pair_w_um": 8.0, "pair_l_um": 8.0,
              "mirror_w_um": 10.0, "mirror_l_um": 10.0},
     "divider_current": 2.5e-6,
     "divider_unit_w_um": 1.0,

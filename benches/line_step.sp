@@ -1,0 +1,42 @@
+line_step: VOUT while VIN falls from the supply to 1.5 V in 10 us
+Xdut vin 0 vout vout vref en ldo
+Vin vin 0 pwl(0 {vdd} 5u {vdd} 15u 1.5)
+Vref vref 0 0.6
+Ven en 0 1.2
+Cout vout esr 100n
+Resr esr 0 10m
+Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
+
+* KLU solves the extracted netlist about five times faster than Sparse 1.3.
+.options klu
+* Magic's substrate mesh joins some pieces of a net only through teraohms, on which the
+* transient Newton solve stalled. 1 TOhm from every node to ground adds 4 nA to IQ at typical.
+.options rshunt=1e12
+.include operating_point.inc
+
+* Start the DC solve from the regulated point; the check still refuses a transient fallback.
+.nodeset v(vout)=1.2 v(xdut.ref_ramp)=0.6
+
+.control
+set num_threads=1
+tran 100n 65u
+let error_v = abs(v(vout) - 1.2)
+let points = length(error_v)
+let last = points - 1
+
+* the run ends 50 us after the edge
+let line_step_error_pct = 100 * error_v[last] / 1.2
+let line_step_dip_pct = 100 * vecmax(error_v * (time ge 5u)) / 1.2
+
+* operating point at the start
+let op_fault = 1
+let op_fault = regulation_fault(v(vout)[0], 1.2, v(xdut.ref_ramp)[0], 0.6, v(esr)[0] / 10m)
+
+* Out of regulation before the step, both figures read 100%.
+if op_fault
+  let line_step_error_pct = 100
+  let line_step_dip_pct = 100
+end
+print line_step_error_pct line_step_dip_pct op_fault
+.endc
+.end
