@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 # Run the package from this tree, so a planted fault in a copy of the project is what gets built.
 SIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m urban_sizer.cli
 
-.PHONY: ldo install kit size emit netlist layout check test signoff rendered loop-stages clean
+.PHONY: ldo install kit size emit netlist layout check test signoff rendered loop-stages pass-stage clean
 
 ldo: install size emit netlist layout check
 
@@ -50,6 +50,11 @@ loop-stages:
 	PYTHONPATH=$(CURDIR) $(PYTHON) studies/loop_stages.py $(BUILD)/signoff/ldo/netlists/ldo.spice \
 		--report doc/reports/loop_stages.md \
 		--source "the extracted netlist of the sign-off run at commit $$(git rev-parse --short HEAD)"
+
+# The pass stage's output conductance on the schematic netlist, over corners and mismatch, outside CI.
+pass-stage:
+	PYTHONPATH=$(CURDIR) $(PYTHON) studies/pass_stage.py $(BUILD)/ldo.spice --report doc/reports/pass_stage.md \
+		--source "the schematic netlist at commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf $(BUILD)

@@ -143,8 +143,9 @@ Third review of the plan
 ------------------------
 
 The third review measured the extracted regulator at the locked corners, split the loop gain at low line
-into its stages, and tried the plan's PSRR remedy by simulation. Only the findings that this table lists
-are built so far. The others stand with the open items in ``signoff/pending``.
+into its stages, and tried the plan's PSRR remedy by simulation. The table lists the findings that we
+have worked on, with what was built and what stays open. Finding 17, which makes the quiet amplifier
+supply a requirement, comes with the next PSRR attempt, and every miss stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -155,6 +156,18 @@ are built so far. The others stand with the open items in ``signoff/pending``.
      - Severity
      - Fix
      - Covered by
+   * - 11
+     - A copy of the driver sink pulling the driver current over 10 to 40 from the bias node raised
+       the slow_hot loop gain no more than the fast_cold crossover, because the driver current at
+       20 mA differs by 5% between the two, and its second loop oscillated at fast_cold, 3.6 V, 20 mA.
+     - critical
+     - No adaptive bias. The gate diode is held at the pass device's VSD by a cascode whose gate sits
+       one reference VSG below VOUT, with the pass device at 16,000 um. The PI zero that follows the
+       load and the quiet amplifier supply come next.
+     - PSRR attempt report 4 carries the loop-stage table (amplifier, driver, pass stage, divider and T
+       at 10 kHz at every corner, and the crossover) of the sign-off run of commit a7bd36f. At slow_hot,
+       1.5 V, 20 mA T rose from 30.0 to 39.7 dB and PSRR from -28.9 to -41.7 dB after extraction; the
+       row stays open in ``signoff/pending``.
    * - 12
      - The extracted block read a loop gain at 10 kHz of 30.5 dB at slow_hot, 1.5 V, 20 mA against
        34.8 dB on the schematic. A lumped 0.63 Ohm on the VIN side and 0.70 Ohm on the VOUT side of
@@ -169,11 +182,27 @@ are built so far. The others stand with the open items in ``signoff/pending``.
      - The project's own parasitics bench reads both from the extracted netlist in every sign-off run,
        for the rows pass_vin_side and pass_vout_side (the design value within 20%) and node_wiring (30
        fF), and the fault vin_serpentine_doubled must fail pass_vin_side. In the sign-off run of commit
-       2ac3ea2 on 25 December 2026 the sides read 0.701 and 0.648 Ohm and the worst node, nbl, 331.8 fF,
-       so node_wiring stands open in ``signoff/pending``, and the regulator layout report gives each
+       a7bd36f on 25 December 2026, with the 16,000 um pass device, the sides read 0.622 and 0.603 Ohm
+       and the worst node, nbl, 332.5 fF, so node_wiring stands open in ``signoff/pending``, and the regulator layout report gives each
        node and the reasons. ``tests/test_parasitics.py`` holds the script to small netlists in
        ``tests/cases`` and to a wire drawn in Magic, and ``tests/test_poles.py`` the model to a hand
        calculation of the degenerated pass device.
+   * - 13
+     - With the bench's current-source load the open-loop ripple at 1.5 V is about 0 dB, so PSRR is
+       1 over the magnitude of 1 + T, and -50 dB needs T(10 kHz) of 53 dB.
+     - major
+     - The held gate diode cancels most of the pass device's output conductance. The pass-stage study
+       forces VOUT with ea_out held and keeps that conductance positive at every corner, VIN of 1.5
+       to 1.8 V, four loads and 40 mismatch samples, because past the null the loop has a
+       right-half-plane pole. The loop bench now reads no margin where the loop gain starts out
+       negative.
+     - The loop-stage study prints T, the open-loop ripple at VOUT and ea_out and the crossover at
+       every corner (``make loop-stages``). In the sign-off run of commit a7bd36f the open-loop ripple
+       at 1.5 V is +2.9 to -6.1 dB, set mostly by the amplifier's own VIN ripple at ea_out (-23.5 to
+       -38.9 dB); the held gate diode note gives the numbers. The pass-stage report (``make
+       pass-stage``, schematic of commit 09ad6cf) reads at least 0.30 mS over mismatch.
+       ``tests/test_pass_stage.py`` holds the study to toy pass stages of either sign, and
+       ``tests/test_benches.py`` the loop bench to a toy with its amplifier's inputs swapped.
    * - 14
      - The loop bench on the extracted block at ff, -40 C, 3.6 V, 20 mA read 43.4 deg with res and
        cap at wcs, against 50.7 deg at the locked fast_cold, whose res is at bcs.
@@ -181,9 +210,20 @@ are built so far. The others stand with the open items in ``signoff/pending``.
      - The project's own configuration adds that crossing as the corner fast_cold_wcs, and the
        compact layout's lighter nodes restore the margin.
      - The sign-off's phase_margin row at fast_cold_wcs, both supplies and five loads. In the sign-off
-       run of commit 2ac3ea2 on 25 December 2026 the least margin there is 64.9 deg, at 3.6 V and 20 mA,
-       and at the locked fast_cold 69.7 deg. The loop bench on a new drawing of the first layout (commit
+       run of commit a7bd36f on 25 December 2026 the least margin there is 58.5 deg, at 3.6 V and 20 mA,
+       and at the locked fast_cold 64.2 deg. The loop bench on a new drawing of the first layout (commit
        7b3794e) read 43.4 deg at the new corner and 50.7 deg at fast_cold.
+   * - 15
+     - VOUT held at 0 V at fast_cold, 3.6 V drew 102.8 mA against the 52.3 mA that N times the
+       planned clamp gives, because the clamp was sized at slow_hot only.
+     - minor
+     - Not fixed. The clamp is still the driver's cascode at the fixed gate voltage EN, so it follows
+       the NMOS corner and the cascode's drain voltage. In a short circuit the hold cascode conducts
+       and the gate diode is plain, so the current follows the plain diode's ratio.
+     - ``tests/test_review_loop.py`` holds VOUT at 0 V at every locked corner at 1.5 and 3.6 V on the
+       schematic and asks for 52.3 mA within 30%. In the run of 25 December 2026 at commit 09ad6cf it
+       read 42.0 to 107.9 mA, and six of the 14 cases miss; they stand as one listed case in
+       ``signoff/pending``.
    * - 16
      - When gmin and source stepping both fail, ngspice 45 runs a short transient and hands its last
        step to the analysis as the operating point, and the benches measured that state as if it
@@ -201,3 +241,27 @@ are built so far. The others stand with the open items in ``signoff/pending``.
        point first and last in a sweep, and feeds every bench a toy with no DC operating point, a toy
        without ref_ramp and a toy that settles 2.1% high. The sign-off's ``dc_restart`` row holds the
        restart bench at every corner.
+   * - 18
+     - The start-up at slow_cold, 1.5 V, 0.1 mA overshot to 1.233 V and settled only after about
+       130 us.
+     - major
+     - The reference ramp takes 50 us instead of 25 us. At 25 us the loop lagged the ramp by about
+       40 mV and VOUT ran past 1.2 V by up to 3.8% on the extracted block where the ramp stopped,
+       with or without the held gate diode.
+     - The project's own start-up and power-up benches and their rows at slow_cold, slow_hot and
+       fast_cold at 0.1 and 20 mA: overshoot within vout_accuracy's 1.5%, settling within 1% and inrush
+       under 40 mA. In the sign-off run of commit a7bd36f the worst overshoot is 0.92% and the longest
+       start-up 88 us, both at slow_cold; the start-up ramp report compares both ramps at every corner.
+       The fault start_device_removed fails startup_settling.
+   * - 19
+     - At 3.6 V the gate sits 1.6 to 2.2 V above VOUT, so a VOUT-referred cascode conducts and an
+       offset amplifier in thin oxide would see more than its 1.6 V limits.
+     - minor
+     - Every device of the hold is thick-oxide, and the hold is a level shift from VOUT rather than an
+       amplifier, so at high line its cascode's gate stays one reference VSG below VOUT, a defined
+       state. The common-gate amplifier tried first made the DC solve fall back to a transient in 2 of
+       96 loop runs.
+     - The project's own line-step bench drops VIN from 3.6 to 1.5 V in 10 us at fast_cold and slow_hot
+       at 0.1 and 20 mA, and its row holds VOUT within vout_accuracy 50 us later. In the sign-off run of
+       commit a7bd36f the dip is 0.85% at worst. The short-circuit case above runs with the plain
+       diode at every corner. The SOA check is part of the own rule script, not built yet.

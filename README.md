@@ -28,6 +28,8 @@ The kit fit is not part of `make ldo`, because its result is committed and chang
 
 The sign-off is the `signoff` command, a tool the project needs but does not write. `signoff run signoff/ldo.toml` runs DRC, LVS, extraction, every bench at every corner and mismatch sample on the extracted netlist, and the planted faults. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every open item of the specification with its reason.
 
+`.ci/run` installs what it uses, runs the tests, builds every view from source, runs `signoff run` on each configuration, and prints the open items and the time of each run.
+
 The benches in `benches/` are plain ngspice decks that the sign-off runs on the extracted netlist at every corner of the specification.
 
 | Bench | Figures | What it does |
@@ -39,6 +41,9 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs on the 
 | psrr | psrr_10k_db, psrr_100k_db | VOUT ripple over VIN ripple at 20 mA |
 | load_step | undershoot_mv, fom_ns | VOUT for a 0.1 to 20 mA step with a 10 us edge |
 | restart | vout_error_pct | a DC solve started from VOUT = 0.47 V at 0.1 and 20 mA, for the project's own row dc_restart |
+| startup | peak_error_pct, settle_error_pct, settle_time_us, inrush_ma | EN steps at 1 us with VIN at the supply, for the project's own start-up rows |
+| powerup | peak_error_pct, settle_error_pct, settle_time_us, inrush_ma | VIN rises from 0 V to the supply in 10 us with EN high, for the project's own power-up rows |
+| line_step | line_step_error_pct, line_step_dip_pct | VIN falls from 3.6 to 1.5 V in 10 us, and VOUT is read 50 us later, for the project's own row line_step_error |
 | parasitics | worst_wiring_ff, vin_side_error_pct, vout_side_error_pct | `urban-sizer parasitics` on the extracted netlist: the wiring capacitance of each high-impedance amplifier node, and the pass array's series resistance on each side from an operating point at 20 mA, for the project's own rows node_wiring, pass_vin_side and pass_vout_side |
 
 Every load folds back below 0.2 V, so a starved pass device gives a failing number and not a voided run. The tests in `tests/test_benches.py` run each bench on a toy regulator whose figures follow from a hand calculation, and `tests/test_review.py` runs the design review's headroom and starved-pass cases on the schematic netlist.
@@ -54,9 +59,11 @@ When gmin and source stepping both fail, ngspice falls back to a short transient
 | line_load, restart | vout_error_pct = 100 |
 | dropout | dropout_mv = VIN at the start, in mV, and vout_peak_error_pct = 100 |
 | quiescent | iq_ua = ignd_full_ua = 1000 |
-| loop | every figure 0 |
+| loop | every figure 0, also where the loop gain is negative at DC (positive_feedback = 1) |
 | psrr | both figures 0 dB |
 | load_step | undershoot_mv = 1200, iq_ua = 1000, and fom_ns from those |
+| startup, powerup | peak_error_pct = settle_error_pct = 100, settle_time_us = the whole 249 us, inrush_ma = 1000 |
+| line_step | both figures 100 |
 
 The benches start the DC solve from the regulated point with a nodeset, and the restart bench starts it from VOUT = 0.47 V instead. `tests/test_operating_point.py` tests the check alone and feeds every bench toy circuits that cannot regulate.
 
@@ -66,13 +73,15 @@ The benches shunt every node to ground with 1 TOhm (`.options rshunt=1e12`). Mag
 
 `make loop-stages`, run after a sign-off run and outside CI, splits the loop gain T at 10 kHz and 20 mA into the divider, the amplifier, the driver and the pass stage, at every corner and both ends of the line, on the netlist that the sign-off extracted. It also gives the open-loop VIN ripple at VOUT, ea_out and the gate, and the crossover, and writes them into `doc/reports/loop_stages.md`. `tests/test_loop_stages.py` checks each stage against a hand calculation on toy loops, and holds the sum of the stages to T within 0.5 dB on the schematic at slow_hot and 1.5 V.
 
-`.ci/run` installs what it uses, runs the tests, builds every view from source, runs `signoff run` on each configuration, and prints the open items and the time of each run.
+### Pass-stage study
+
+`make pass-stage`, run outside CI on the schematic netlist, closes the loop at each corner, VIN of 1.5, 1.6 and 1.8 V and four loads, then holds ea_out and forces VOUT from 1.15 to 1.25 V. The slope of the pass current gives the pass stage's output conductance, which the held gate diode must leave positive. It repeats 1.5 V and 20 mA over 40 mismatch samples at typical, slow_cold and sf_cold, and writes `doc/reports/pass_stage.md`. `tests/test_pass_stage.py` holds the deck to toy pass stages of known conductance and sign.
 
 ## Layout
 
 `templates/magic/ldo.tcl.j2` says which device goes where, and `layout/place_route.tcl` draws it with Magic. Everything comes from the design point, so a new sizing redraws the block.
 
-The pass device is a grid of its units, four by four, on the left of the block. Each unit's sources and drains join two Metal3 combs over its fingers. From each comb a serpentine leads to the TopMetal1 straps, in Metal4 on the VIN side and in Metal5 on the VOUT side, and its length sets the array's series resistance on that side to the design point's `vin_side_ohm` and `vout_side_ohm`, shared evenly by the units. The VIN straps join a bar on the block's top edge and the VOUT straps one on its bottom edge, where the two pins are. The gate runs in a Metal3 track above each row of units to the gate column.
+The pass device is a grid of its units, four by four, on the left of the block. Each unit's sources and drains join two Metal3 combs over its fingers. From each comb a serpentine leads to the TopMetal1 straps, in Metal4 on the VIN side and in Metal5 on the VOUT side, and its length sets the array's series resistance on that side to the design point's `vin_side_ohm` and `vout_side_ohm`, shared evenly by the units. The VIN straps join a bar on the block's top edge and the VOUT straps one on its bottom edge, where the two pins are. The gate runs in a Metal3 track above each row of units to the gate column. The hold's reference senses VOUT through its own column, which drops to the VOUT bar.
 
 The rest of the block stands in rows to the right of a strip of Metal4 columns, one for each net that reaches more than one channel. Two neighbouring rows share the channel between them, and a net that both use gets one Metal3 track there. The amplifier's high-impedance nodes and ref_ramp are quiet nets, whose tracks and columns keep 1.2 um from their neighbours and lie next to the row that they serve. The ground's tracks and column are 2 um wide, because the driver's current flows in them past the foot of the divider. The input pair and the diode loads are split in halves and placed common-centroid (ABBA) with a dummy at each end, and the dummies' terminals are strapped to their own guard rings. The bleeders interleave in two rows. Each high-impedance node carries a label, so that the extracted netlist keeps its name.
 
@@ -80,34 +89,41 @@ The rest of the block stands in rows to the right of a strip of Metal4 columns, 
 |---|---|
 | 1 | bias, reference ramp and the ramp capacitor |
 | 2, 3 | the bleeders and the replica diode, interleaved |
-| 4 | the loads, the second stage's input and cascodes, the driver |
-| 5 | the tail, the input pair, the feed-forward capacitor, the fold diode and second-stage source, the replica, the enable level shifter and inverter |
-| 6 | the nulling resistor, the degeneration, gate and driver resistors, half the Miller capacitor, the gate diode, the bias resistor |
+| 4 | the loads, the second stage's input and cascodes, the driver, the hold's sink and its diode |
+| 5 | the tail, the input pair, the feed-forward capacitor, the fold diode and second-stage source, the replica, the hold's bias and reference, the enable level shifter and inverter |
+| 6 | the nulling resistor, the degeneration, gate and driver resistors, half the Miller capacitor, the gate diode, the bias resistor, the hold cascode |
 | 7 | the feedback divider with its dummies, the other half of the Miller capacitor |
 
 `tests/test_layout.py` checks the serpentine's sizing in tclsh against a hand calculation. The regulator layout report in `doc/reports` compares the block with the first layout.
 
 ## Status
 
-The regulator is laid out as a compact block and extracted. The sign-off run of commit 2ac3ea2 on 25 December 2026 ended SIGNOFF OPEN, with DRC, LVS and extraction passing. Five of its six planted faults fail as they must, and start_device_removed, which no longer fails dc_restart on this drawing, stands open in `signoff/pending`. No bench of the design found its operating point out of regulation.
+The regulator is laid out as a compact block and extracted, with a 16,000 um pass device whose gate diode a cascode holds at the pass device's VSD (the held gate diode note in `doc/reports`). The sign-off run of commit a7bd36f on 25 December 2026 passed DRC, LVS and extraction, and all six planted faults failed as they must. Its spec rows are met except those listed in `signoff/pending`. No bench of the design found its operating point out of regulation.
 
 | Row | Limit | Worst after extraction | Where |
 |---|---|---|---|
-| vout_accuracy | 1.5 % | 0.224 % | fast_hot |
-| vout_accuracy_mismatch | 1.5 % | 0.556 % | typical, sample 8 of 40 |
-| dropout | 200 mV | 169.2 mV | slow_hot |
+| vout_accuracy | 1.5 % | 0.225 % | fast_hot |
+| vout_accuracy_mismatch | 1.5 % | 0.801 % | typical, sample 32 of 40 |
+| dropout | 200 mV | 66.3 mV | slow_hot |
 | quiescent_current | 40 uA | 34.1 uA | fast_cold, 3.6 V |
-| phase_margin | 45 deg | 55.0 deg | fast_hot, 1.5 V, 0.1 mA |
-| ea_gain | 60 dB | 68.0 dB | fast_hot, 1.5 V, 0.1 mA |
-| psrr_10k | -50 dB | -28.9 dB, not met | slow_hot, 1.5 V, 20 mA |
-| dc_restart, the project's own | 1.5 % | 0.224 % | fast_hot, 1.5 V, 20 mA |
-| node_wiring, the project's own | 30 fF | 331.8 fF on nbl, not met | every corner |
-| pass_vin_side, the project's own | within 20 % of 0.65 Ohm | +7.9 % | sf_cold |
-| pass_vout_side, the project's own | within 20 % of 0.65 Ohm | -0.3 % | sf_cold |
+| phase_margin | 45 deg | 51.8 deg | fast_hot, 3.6 V, 0.1 mA |
+| ea_gain | 60 dB | 67.5 dB | fast_hot, 3.6 V, 0.1 mA |
+| psrr_10k | -50 dB | -38.3 dB, not met | fs_hot, 1.5 V, 20 mA |
+| dc_restart, the project's own | 1.5 % | 0.225 % | fast_hot, 1.5 V, 20 mA |
+| node_wiring, the project's own | 30 fF | 332.5 fF on nbl, not met | every corner |
+| pass_vin_side, the project's own | within 20 % of 0.65 Ohm | -4.4 % | fast_cold_wcs |
+| pass_vout_side, the project's own | within 20 % of 0.65 Ohm | -7.2 % | sf_cold |
+| startup_peak, the project's own | 1.5 % | 0.92 % | slow_cold, 0.1 mA |
+| startup_settling, the project's own | 1 % | 0.17 % | slow_hot, 20 mA |
+| startup_inrush, the project's own | 40 mA | 23.0 mA | fast_cold, 20 mA |
+| powerup_peak, the project's own | 1.5 % | 0.68 % | slow_cold, 0.1 mA |
+| powerup_settling, the project's own | 1 % | 0.17 % | slow_hot, 20 mA |
+| powerup_inrush, the project's own | 40 mA | 23.1 mA | fast_cold, 20 mA |
+| line_step_error, the project's own | 1.5 % | 0.17 % | slow_hot, 20 mA |
 
-At the project's corner fast_cold_wcs the least phase margin is 64.9 deg, at 3.6 V and 20 mA. The block is 125,344 um2.
+At the project's corner fast_cold_wcs the least phase margin is 58.5 deg, at 3.6 V and 20 mA. The start-up settles within 88 us at the three start-up corners, and the block is 148,864 um2.
 
-PSRR at 10 kHz is met at 3.6 V and missed at every corner at 1.5 V, where the pass device has only 300 mV across it. The PSRR attempt reports in `doc/reports` record the three attempts. `signoff/pending` lists this row and every part of the specification that is not built yet.
+PSRR at 10 kHz is met at 3.6 V and missed at every corner at 1.5 V, where the pass device has only 300 mV across it. The held gate diode raised it from -28.9 to -41.7 dB at slow_hot, and the amplifier's own VIN ripple now sets what is left. The PSRR attempt reports in `doc/reports` record the four attempts. `signoff/pending` lists this row and every part of the specification that is not built yet.
 
 ## Packages
 

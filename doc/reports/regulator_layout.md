@@ -69,3 +69,7 @@ The area is 125,344 um2, about twice the 60,000 um2 expected. The block is as wi
 The sizer still budgets 20 mV of wiring in the pass device's headroom, and the drawn array drops about 26 mV at 20 mA. The dropout row is met with margin, so the budget was left as it was.
 
 The VOUT side of the first layout read 14.59 mV at 20 mA with the project's script, or 0.730 Ohm, close to the 0.70 Ohm of the lumped fit in the third review's section on where extraction costs loop gain.
+
+## The 16,000 um pass device
+
+Commit a7bd36f draws the pass device at 16,000 um, 16 units of 1,000 um in the same four by four array, adds the gate diode's hold cascode and its reference, and doubles the ramp capacitor. The block grew to 367.5 by 405.0 um, 148,864 um2 with an aspect ratio of 1.10. The serpentines kept the array's series resistance at the design value with the wider units, 0.622 Ohm on the VIN side and 0.603 Ohm on the VOUT side in that commit's sign-off run, and the amplifier's node wiring barely moved (nbl 332.5 fF). The plan's budget of 80,000 um2 for the block with this pass device is missed for the reasons above.
