@@ -213,3 +213,39 @@ def test_model_agrees_with_the_loop_bench(netlist, load, amps):
     predicted = poles.predict(schematic, FIT, f"{corner.process}_{corner.temp:g}", 3.6, amps)
     assert predicted.crossover_hz == pytest.approx(figures["crossover_hz"], rel=0.35)
     assert abs(predicted.ea_gain_db - figures["ea_gain_db"]) <= 6.0
+
+
+def without_hold(point: dict) -> dict:
+    plain = copy.deepcopy(point)
+    for name in ("hold", "hold_reference", "hold_bias", "hold_diode", "hold_sink"):
+        del plain["devices"][name]
+    return plain
+
+
+def model_mos(point: dict, corner: str):
+    fit_point, vt = poles.corner_constants(FIT, corner)
+    return lambda name: poles.device(point, fit_point, vt, name)
+
+
+def test_hold_keeps_the_gate_diode_drain_near_vout_at_low_line():
+    vsg = 1.0
+    held = poles.gate_hold(POINT, model_mos(POINT, "ss_125"), 1.5, vsg)
+    assert held is not None
+    # dd, counted down from VIN, lies between VIN - VOUT and the gate's VSG, within 0.1 V of VOUT.
+    assert 0.3 - 0.1 < held["dd"] < vsg
+    assert abs(held["dd"] - 0.3) < 0.1
+
+
+def test_hold_lets_the_diode_go_plain_where_the_gate_sits_above_vout():
+    assert poles.gate_hold(POINT, model_mos(POINT, "ss_125"), 3.6, 0.9) is None
+
+
+def test_a_design_point_without_hold_has_a_plain_diode():
+    assert poles.gate_hold(without_hold(POINT), model_mos(POINT, "ss_125"), 1.5, 1.0) is None
+
+
+def test_hold_raises_the_loop_gain_and_lowers_the_ripple_at_slow_hot_and_low_line():
+    held = poles.predict(POINT, FIT, "ss_125", 1.5, 20e-3)
+    plain = poles.predict(without_hold(POINT), FIT, "ss_125", 1.5, 20e-3)
+    assert held.loop_gain_10k_db > plain.loop_gain_10k_db + 1.0
+    assert held.psrr_10k_db < plain.psrr_10k_db - 6.0
