@@ -249,3 +249,10 @@ def test_hold_raises_the_loop_gain_and_lowers_the_ripple_at_slow_hot_and_low_lin
     plain = poles.predict(without_hold(POINT), FIT, "ss_125", 1.5, 20e-3)
     assert held.loop_gain_10k_db > plain.loop_gain_10k_db + 1.0
     assert held.psrr_10k_db < plain.psrr_10k_db - 6.0
+
+
+def test_a_hold_without_its_reference_current_fails():
+    point = copy.deepcopy(POINT)
+    del point["currents"]["hold_reference_ua"]
+    with pytest.raises(poles.ModelError):
+        poles.predict(point, FIT, "ss_125", 1.5, 20e-3)

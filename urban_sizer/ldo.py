@@ -38,7 +38,9 @@ CHOICES = {
     "gate_conductance": 33e-6,
     "gate_ratio": 266.7,
     # The driver's source resistor lowers its transconductance at 20 mA, where the crossover would
-    # otherwise reach the poles that the amplifier's wiring capacitance makes.
+    # otherwise reach the poles that the amplifier's wiring capacitance makes. The held gate diode needs
+    # about its 20 mA sink in dropout too, so the clamp sits at twice the dropout sink, which leaves the
+    # driver room below the clamp at full load.
     "driver": {"l_um": 0.5, "overdrive": 0.215, "clamp_margin": 2.0, "cascode_headroom": 0.15,
                "degeneration_ohm": 300.0, "degeneration_w_um": 2.0},
     # The series metal of the pass array stays near the first layout's 0.63 and 0.70 Ohm, because its

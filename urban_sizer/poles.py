@@ -434,9 +434,9 @@ def gate_hold(point: dict, mos, vin: float, vsg: float) -> dict | None:
         except ModelError:
             return None
         if abs(moved - drain) < 1e-7:
-            break
+            return {"dd": moved, "vc": vc}
         drain = moved
-    return {"dd": drain, "vc": vc}
+    raise ModelError(f"the gate diode's drain did not settle under its hold at VIN of {vin} V")
 
 
 def solve(network: Network, frequency: float, inputs: dict[str, float], probe: tuple[float, float] | None):
