@@ -221,8 +221,8 @@ supply a requirement, comes with the next PSRR attempt, and every miss stands in
        the NMOS corner and the cascode's drain voltage. In a short circuit the hold cascode conducts
        and the gate diode is plain, so the current follows the plain diode's ratio.
      - ``tests/test_review_loop.py`` holds VOUT at 0 V at every locked corner at 1.5 and 3.6 V on the
-       schematic and asks for 52.3 mA within 30%. In the run of 25 December 2026 at commit 09ad6cf it
-       read 42.0 to 107.9 mA, and six of the 14 cases miss; they stand as one listed case in
+       schematic and asks for 52.3 mA within 30%. In the run of 25 December 2026 with 100 um pass fingers
+       it read 41.9 to 107.5 mA, and six of the 14 cases miss; they stand as one listed case in
        ``signoff/pending``.
    * - 16
      - When gmin and source stepping both fail, ngspice 45 runs a short transient and hands its last

@@ -92,26 +92,27 @@ pr::device MHOLD_REFERENCE sg13_hv_pmos {w 2.66 l 1.0 ng 1} {d vc g vc s VOUT b 
 pr::device MHOLD_SINK sg13_hv_nmos {w 4.0 l 4.0 ng 1} {d vc g hn s VSS b VSS}
 pr::device MHOLD_DIODE sg13_hv_nmos {w 2.0 l 4.0 ng 1} {d hn g hn s VSS b VSS}
 pr::device MHOLD_BIAS sg13_hv_pmos {w 1.98 l 2.0 ng 1} {d hn g pb s VIN b VIN}
+pr::device MHOLD_LEAK sg13_hv_nmos {w 0.5 l 50.0 ng 1} {d dd g VIN s gate b VSS}
 pr::device RGATE1 rppd {w 0.5 l 58.97} {p gate m VIN b VSS}
 pr::device MGATE_OFF sg13_hv_pmos {w 2.0 l 0.45 ng 1} {d gate g en_hv s VIN b VIN}
 pr::device MEA_OFF sg13_hv_nmos {w 1.0 l 0.45 ng 1} {d ea_out g enb s VSS b VSS}
 
-pr::device MPASS1 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS2 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS3 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS4 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS5 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS6 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS7 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS8 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS9 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS10 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS11 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS12 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS13 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS14 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS15 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
-pr::device MPASS16 sg13_hv_pmos {w 1000.0 l 0.45 ng 20} {d VOUT g gate s VIN b VIN}
+pr::device MPASS1 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS2 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS3 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS4 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS5 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS6 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS7 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS8 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS9 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS10 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS11 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS12 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS13 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS14 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS15 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
+pr::device MPASS16 sg13_hv_pmos {w 1000.0 l 0.45 ng 10} {d VOUT g gate s VIN b VIN}
 
 pr::device MRAMP_TAIL sg13_hv_pmos {w 0.5 l 6.0 ng 1} {d csq g pb s VIN b VIN}
 pr::device MRAMP_REF sg13_lv_pmos {w 8.0 l 8.0 ng 1} {d rq g VREF s csq b csq}
@@ -169,7 +170,7 @@ pr::device TIE_VIN3 ntap {} {b VIN}
 pr::row {TIE_VSS1 TIE_VIN1 MBIAS_DIODE MBIAS_SOURCE MBIAS_FOLLOWER MBIAS_NMOS MSTART MRAMP_TAIL MRAMP_REF MRAMP_OUT MRAMP_DIODE MRAMP_MIRROR MRAMP_RESET CRAMP1}
 pr::row {TIE_VSS2 MBLEED_REF1 MBLEED_REF2 MBLEED_REF3 MREPLICA_DIODE1}
 pr::row {TIE_VSS3 MBLEED_FB1 MBLEED_FB2 MBLEED_FB3 MREPLICA_DIODE2}
-pr::row {TIE_VSS4 MLOAD_DUMMY1 MLOAD_REF1 MLOAD_FB1 MLOAD_FB2 MLOAD_REF2 MLOAD_DUMMY2 MSINK MFOLD_N MSINK_CASCODE MFOLD_CASCODE MEA_OFF MDRIVE MCASCODE MHOLD_SINK MHOLD_DIODE TIE_VSS5}
+pr::row {TIE_VSS4 MLOAD_DUMMY1 MLOAD_REF1 MLOAD_FB1 MLOAD_FB2 MLOAD_REF2 MLOAD_DUMMY2 MSINK MFOLD_N MSINK_CASCODE MFOLD_CASCODE MEA_OFF MDRIVE MCASCODE MHOLD_SINK MHOLD_DIODE MHOLD_LEAK TIE_VSS5}
 pr::row {TIE_VIN2 MTAIL MPAIR_DUMMY1 MIN_REF1 MIN_FB1 MIN_FB2 MIN_REF2 MPAIR_DUMMY2 CFEEDFORWARD1 MFOLD_DIODE MSOURCE MREPLICA_TAIL MREPLICA_IN MHOLD_BIAS MHOLD_REFERENCE MGATE_OFF MBIAS_OFF MINV_P MINV_N MSHIFT_N MSHIFT_P TIE_VIN3}
 pr::row {RZERO14 RZERO13 RZERO12 RZERO11 RZERO10 RZERO9 RZERO8 RZERO7 RZERO6 RZERO5 RZERO4 RZERO3 RZERO2 RZERO1 RDEGEN_REF1 RDEGEN_REF2 RDEGEN_FB1 RDEGEN_FB2 CMILLER1 CMILLER2 RGATE1 RDRIVE1 MGATE_DIODE RBIAS1 RBIAS2 RBIAS3 RBIAS4 RBIAS5 RBIAS6 RBIAS7 RBIAS8 RBIAS9 RBIAS10 RBIAS11 RBIAS12 RBIAS13 MHOLD} -gap 0.6
 pr::row {RDUMMY_LEFT1 RTOP1 RTOP2 RTOP3 RTOP4 RTOP5 RTOP6 RTOP7 RTOP8 RTOP9 RTOP10 RTOP11 RTOP12 RTOP13 RTOP14 RTOP15 RTOP16 RBOTTOM1 RBOTTOM2 RBOTTOM3 RBOTTOM4 RBOTTOM5 RBOTTOM6 RBOTTOM7 RBOTTOM8 RBOTTOM9 RBOTTOM10 RBOTTOM11 RBOTTOM12 RBOTTOM13 RBOTTOM14 RBOTTOM15 RBOTTOM16 RDUMMY_RIGHT1 CMILLER3 CMILLER4 TIE_VSS6} -gap 0.6

@@ -810,9 +810,9 @@ namespace eval pr {
     # Sheet resistance of Metal2 to Metal5 in Ohm per square, as the kit's extraction has it.
     variable metal_sheet 0.088
     # Resistance of each unit's spines, bars, vias and straps outside its serpentine, in Ohm per
-    # side, read back from an extraction of the 500 um unit with 50 um fingers. The via stacks at
+    # side, read back from an extraction of the 1,000 um unit with 100 um fingers. The via stacks at
     # the spines' feet take most of it.
-    variable unit_fixed_ohm {5.6 5.4}
+    variable unit_fixed_ohm {6.0 6.8}
 }
 
 # Draws a serpentine of RUNS horizontal runs of width W and space S from

@@ -155,14 +155,15 @@ def clamp_short_circuit_ma() -> float:
     return ratio * clamp_ua / 1e3
 
 
-# Held to 30% of plan at 1.5 and 3.6 V on the schematic netlist, run of 25 December 2026 at commit 09ad6cf.
+# Held to 30% of plan at 1.5 and 3.6 V on the schematic netlist, run of 25 December 2026 on the design point
+# with 100 um pass fingers.
 SHORT_CIRCUIT_MISSES = {
-    ("typical", 3.6): 79.3,
-    ("fast_hot", 3.6): 92.2,
-    ("fast_cold", 1.5): 82.3,
-    ("fast_cold", 3.6): 107.9,
-    ("sf_cold", 3.6): 76.7,
-    ("fs_hot", 3.6): 79.2,
+    ("typical", 3.6): 79.1,
+    ("fast_hot", 3.6): 91.9,
+    ("fast_cold", 1.5): 82.1,
+    ("fast_cold", 3.6): 107.5,
+    ("sf_cold", 3.6): 76.4,
+    ("fs_hot", 3.6): 78.9,
 }
 
 

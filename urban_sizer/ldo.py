@@ -45,13 +45,13 @@ CHOICES = {
                "degeneration_ohm": 300.0, "degeneration_w_um": 2.0},
     # The series metal of the pass array stays near the first layout's 0.63 and 0.70 Ohm, because its
     # degeneration of the pass device holds the phase margin at fast_cold, 3.6 V and 20 mA.
-    "pass": {"w_um": 16000.0, "units": 16, "finger_um": 50.0, "l_um": 0.45, "width_margin": 1.5,
+    "pass": {"w_um": 16000.0, "units": 16, "finger_um": 100.0, "l_um": 0.45, "width_margin": 1.5,
              "vin_side_ohm": 0.65, "vout_side_ohm": 0.65},
     # The reference runs at 1.78 times the hold cascode's full-load current density, which sets the gate
     # diode's drain a little below the null where it cancels the pass device's output conductance. The
     # forced-VOUT sweep of the pass stage keeps that conductance positive at every corner and sample.
     "hold": {"w_um": 222.0, "l_um": 1.0, "fingers": 8, "reference_density": 1.78, "reference_units": 2,
-             "sink_l_um": 4.0, "sink_w_um": 2.0},
+             "sink_l_um": 4.0, "sink_w_um": 2.0, "leak_w_um": 0.5, "leak_l_um": 50.0},
     "wiring_mv": 20.0,
     "shifter_pull_up": 1.2e-6,
     # At 25 us the loop lagged the ramp by 40 mV at slow_cold, 1.5 V, and VOUT overshot 2.2% where the ramp
@@ -242,6 +242,10 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     devices["hold_bias"] = mos("sg13_hv_pmos", mirror_w, mirror["l_um"])
     devices["hold_diode"] = mos("sg13_hv_nmos", hold["sink_w_um"], hold["sink_l_um"])
     devices["hold_sink"] = mos("sg13_hv_nmos", hold["sink_w_um"] * hold["reference_units"], hold["sink_l_um"])
+    # A weak NMOS from the diode's drain to the gate, on at VIN, gives that drain a DC path while the hold
+    # cascode is off. Without it ngspice's DC solve of the extracted block failed from the benches' starting
+    # point at slow_cold and fast_cold, 3.6 V, and fell back to a transient. It carries under 0.1 uA.
+    devices["hold_leak"] = mos("sg13_hv_nmos", hold["leak_w_um"], hold["leak_l_um"])
     devices["ea_off"] = mos("sg13_hv_nmos", 1.0, 0.45)
 
     # Reference ramp: its tail charges the ramp capacitor from 0 to VREF in the ramp time.

@@ -92,3 +92,4 @@
 {{ device("MHOLD_SINK", 2, 11, d="vc", g="hn", s="VSS", b="VSS") }}
 {{ device("MHOLD_DIODE", 3, 11, d="hn", g="hn", s="VSS", b="VSS") }}
 {{ device("MHOLD_BIAS", 4, 11, d="hn", g="pb", s="VIN", b="VIN") }}
+{{ device("MHOLD_LEAK", 5, 11, d="dd", g="VIN", s="GATE", b="VSS") }}
