@@ -98,32 +98,32 @@ The rest of the block stands in rows to the right of a strip of Metal4 columns, 
 
 ## Status
 
-The regulator is laid out as a compact block and extracted, with a 16,000 um pass device whose gate diode a cascode holds at the pass device's VSD (the held gate diode note in `doc/reports`). The sign-off run of commit a7bd36f on 25 December 2026 passed DRC, LVS and extraction, and all six planted faults failed as they must. Its spec rows are met except those listed in `signoff/pending`. No bench of the design found its operating point out of regulation.
+The regulator is laid out as a compact block and extracted, with a 16,000 um pass device whose gate diode a cascode holds at the pass device's VSD (the held gate diode note in `doc/reports`). The sign-off run of commit 94b8a46 on 25 December 2026 passed DRC, LVS and extraction, and its spec rows are met except those listed in `signoff/pending`. Five of its six planted faults failed as they must. The patch of pass_quarter_width no longer applied to the redrawn design point, so that run could not plant it, and the next commit writes the patch again. No bench of the design found its operating point out of regulation.
 
 | Row | Limit | Worst after extraction | Where |
 |---|---|---|---|
-| vout_accuracy | 1.5 % | 0.225 % | fast_hot |
-| vout_accuracy_mismatch | 1.5 % | 0.801 % | typical, sample 32 of 40 |
-| dropout | 200 mV | 66.3 mV | slow_hot |
+| vout_accuracy | 1.5 % | 0.226 % | fast_hot |
+| vout_accuracy_mismatch | 1.5 % | 0.551 % | typical, sample 25 of 40 |
+| dropout | 200 mV | 68.6 mV | slow_hot |
 | quiescent_current | 40 uA | 34.1 uA | fast_cold, 3.6 V |
 | phase_margin | 45 deg | 51.8 deg | fast_hot, 3.6 V, 0.1 mA |
-| ea_gain | 60 dB | 67.5 dB | fast_hot, 3.6 V, 0.1 mA |
-| psrr_10k | -50 dB | -38.3 dB, not met | fs_hot, 1.5 V, 20 mA |
-| dc_restart, the project's own | 1.5 % | 0.225 % | fast_hot, 1.5 V, 20 mA |
-| node_wiring, the project's own | 30 fF | 332.5 fF on nbl, not met | every corner |
-| pass_vin_side, the project's own | within 20 % of 0.65 Ohm | -4.4 % | fast_cold_wcs |
-| pass_vout_side, the project's own | within 20 % of 0.65 Ohm | -7.2 % | sf_cold |
-| startup_peak, the project's own | 1.5 % | 0.92 % | slow_cold, 0.1 mA |
+| ea_gain | 60 dB | 67.6 dB | fast_hot, 1.5 V, 0.1 mA |
+| psrr_10k | -50 dB | -38.1 dB, not met | fs_hot, 1.5 V, 20 mA |
+| dc_restart, the project's own | 1.5 % | 0.226 % | fast_hot, 1.5 V, 20 mA |
+| node_wiring, the project's own | 30 fF | 332.9 fF on nbl, not met | every corner |
+| pass_vin_side, the project's own | within 20 % of 0.65 Ohm | +1.6 % | fast_hot |
+| pass_vout_side, the project's own | within 20 % of 0.65 Ohm | +0.03 % | fast_cold_wcs |
+| startup_peak, the project's own | 1.5 % | 0.93 % | slow_cold, 0.1 mA |
 | startup_settling, the project's own | 1 % | 0.17 % | slow_hot, 20 mA |
-| startup_inrush, the project's own | 40 mA | 23.0 mA | fast_cold, 20 mA |
-| powerup_peak, the project's own | 1.5 % | 0.68 % | slow_cold, 0.1 mA |
+| startup_inrush, the project's own | 40 mA | 23.0 mA | slow_hot, 20 mA |
+| powerup_peak, the project's own | 1.5 % | 0.69 % | slow_cold, 0.1 mA |
 | powerup_settling, the project's own | 1 % | 0.17 % | slow_hot, 20 mA |
 | powerup_inrush, the project's own | 40 mA | 23.1 mA | fast_cold, 20 mA |
 | line_step_error, the project's own | 1.5 % | 0.17 % | slow_hot, 20 mA |
 
-At the project's corner fast_cold_wcs the least phase margin is 58.5 deg, at 3.6 V and 20 mA. The start-up settles within 88 us at the three start-up corners, and the block is 148,864 um2.
+At the project's corner fast_cold_wcs the least phase margin is 59.6 deg. The start-up settles within 88 us at the three start-up corners, and the block is 147,010 um2.
 
-PSRR at 10 kHz is met at 3.6 V and missed at every corner at 1.5 V, where the pass device has only 300 mV across it. The held gate diode raised it from -28.9 to -41.7 dB at slow_hot, and the amplifier's own VIN ripple now sets what is left. The PSRR attempt reports in `doc/reports` record the four attempts. `signoff/pending` lists this row and every part of the specification that is not built yet.
+PSRR at 10 kHz is met at 3.6 V and missed at every corner at 1.5 V, where the pass device has only 300 mV across it. The held gate diode raised it at slow_hot from -28.9 to -41.4 dB, and the amplifier's own VIN ripple now sets what is left. The PSRR attempt reports in `doc/reports` record the four attempts. `signoff/pending` lists this row and every part of the specification that is not built yet.
 
 ## Packages
 

@@ -10,8 +10,11 @@ At VIN = 1.5 V and 20 mA the pass device has 300 mV across it and sits near trio
 | MHOLD | 222 um / 1 um in 8 fingers, hv PMOS | cascode from dd to the gate, gate on vc |
 | MHOLD_REFERENCE | 2.66 um / 1 um, hv PMOS | diode from VOUT to vc, so vc sits one VSG below VOUT |
 | MHOLD_SINK, MHOLD_DIODE, MHOLD_BIAS | 4 and 2 um / 4 um hv NMOS, 1.98 um / 2 um hv PMOS | 1.6 uA for the reference, mirrored from the bias |
+| MHOLD_LEAK | 0.5 um / 50 um, hv NMOS, gate on VIN | under 0.1 uA from dd to the gate, a DC path for dd while the cascode is off |
 
 dd sits at vc plus the cascode's VSG, so it follows VOUT. The reference runs at 1.78 times the cascode's full-load current density, which puts dd 14 to 43 mV below VOUT at 1.5 V and 20 mA over the corners, a little short of the null where the diode's VSD equals the pass device's intrinsic VSD. Past that null the pass stage's output conductance turns negative and the loop has a right-half-plane pole, so we stay short of it.
+
+The leak device is there for the DC solve. Without it two runs of a 2-core CI of commit e563004, the quiescent bench at slow_cold and the restart bench at fast_cold, both at 3.6 V, fell back to ngspice's transient operating point, and the same decks converged with any DC path from dd to the gate, even 1 GOhm. Magic names the extracted nodes differently on every run, so the solve's path differed between runs of the same layout.
 
 Where the gate sits above dd, at every corner at 3.6 V and in a short circuit, the cascode conducts from the gate to dd and the diode is a plain diode. vc then stays one reference VSG below VOUT, which is a defined state, and the line-step bench shows the loop recovering when VIN falls from 3.6 to 1.5 V. Every device of the hold is thick-oxide.
 

@@ -72,4 +72,6 @@ The VOUT side of the first layout read 14.59 mV at 20 mA with the project's scri
 
 ## The 16,000 um pass device
 
-Commit a7bd36f draws the pass device at 16,000 um, 16 units of 1,000 um in the same four by four array, adds the gate diode's hold cascode and its reference, and doubles the ramp capacitor. The block grew to 367.5 by 405.0 um, 148,864 um2 with an aspect ratio of 1.10. The serpentines kept the array's series resistance at the design value with the wider units, 0.622 Ohm on the VIN side and 0.603 Ohm on the VOUT side in that commit's sign-off run, and the amplifier's node wiring barely moved (nbl 332.5 fF). The plan's budget of 80,000 um2 for the block with this pass device is missed for the reasons above.
+Commit a7bd36f draws the pass device at 16,000 um, 16 units of 1,000 um in the same four by four array, adds the gate diode's hold cascode and its reference, and doubles the ramp capacitor. The block grew to 367.5 by 405.0 um, 148,864 um2 with an aspect ratio of 1.10. The serpentines kept the array's series resistance at the design value with the wider units, 0.622 Ohm on the VIN side and 0.603 Ohm on the VOUT side in that commit's sign-off run, and the amplifier's node wiring barely moved (nbl 332.5 fF).
+
+In 50 um fingers the 16,000 um array made the extracted netlist 7,713 resistors long, 5,100 of them on VIN, VOUT and the gate, and each bench run took about twice as long as on the 8,000 um array. A 2-core CI run took 58 minutes. We drew the units in 100 um fingers instead, which brings the netlist to about 4,300 resistors and each run down by about 30%, and read the units' fixed resistance back again (6.0 Ohm on the VIN side and 6.8 Ohm on the VOUT side). With the new fixed resistance `signoff extract` read 0.661 and 0.650 Ohm, where the old one had given 0.678 and 0.739 Ohm. The plan's budget of 80,000 um2 for the block with this pass device is missed for the reasons above.
