@@ -25,12 +25,15 @@ Bload load 0 I = v(set) * min(1, max(v(load), 0) / 0.2)
 set num_threads=1
 op
 let light = 1e6 * (-i(Vin) - i(Vmeter))
-alter @vset[dc] = 20m
-op
-let ignd_full_ua = 1e6 * (-i(Vin) - i(Vmeter))
+
+* The full load comes from a sweep that starts at the light-load solution. A fresh solve there fell back
+* to a transient at slow_cold and 3.6 V on some extractions of the held gate diode.
+dc Vset 0.1m 20m 0.995m
+let last = length(v(vout)) - 1
+let ignd_full_ua = 1e6 * (-i(Vin)[last] - i(Vmeter)[last])
 let iq_ua = op1.light
 
-* both operating points
+* the operating point and every point of the sweep
 let op_fault = 1
 let op_fault = regulation_fault(op1.v(vout), 1.2, op1.v(xdut.ref_ramp), 0.6, op1.v(esr) / 10m) | regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
 
