@@ -12,6 +12,9 @@ Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
 * Magic's substrate mesh joins some pieces of a net only through teraohms, on which the
 * transient Newton solve stalled. 1 TOhm from every node to ground adds 4 nA to IQ at typical.
 .options rshunt=1e12
+* Gear integration: a trapezoidal run of the start-up stopped on a time step too small at fast_cold
+* on one extraction of the block, where Gear's damping carried it through.
+.options method=gear
 .include operating_point.inc
 
 .control
