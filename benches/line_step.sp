@@ -12,9 +12,10 @@ Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
 * Magic's substrate mesh joins some pieces of a net only through teraohms, on which the
 * transient Newton solve stalled. 1 TOhm from every node to ground adds 4 nA to IQ at typical.
 .options rshunt=1e12
-* Gear integration: a trapezoidal run of the start-up stopped on a time step too small at fast_cold
-* on one extraction of the block, where Gear's damping carried it through.
-.options method=gear
+* 1 fF from every node to ground and Gear integration: nodes of the extracted metal mesh have no
+* capacitance of their own, and start-up runs at fast_cold stopped on a time step too small there on
+* some extractions of the block.
+.options cshunt=1e-15 method=gear
 .include operating_point.inc
 
 * Start the DC solve from the regulated point; the check still refuses a transient fallback.

@@ -14,6 +14,9 @@ Bload load 0 I = v(set) * min(1, max(v(load), 0) / 0.2)
 * Magic's substrate mesh joins some pieces of a net only through teraohms, on which the
 * transient Newton solve stalled. 1 TOhm from every node to ground adds 4 nA to IQ at typical.
 .options rshunt=1e12
+* 1 fF from every node to ground: nodes of the extracted metal mesh have no capacitance of their
+* own, and start-up runs stopped on a time step too small there on some extractions of the block.
+.options cshunt=1e-15
 .include operating_point.inc
 
 * Start the DC solve from the regulated point; the check still refuses a transient fallback.
