@@ -67,7 +67,7 @@ When gmin and source stepping both fail, ngspice falls back to a short transient
 
 The benches start the DC solve from the regulated point with a nodeset, and the restart bench starts it from VOUT = 0.47 V instead. `tests/test_operating_point.py` tests the check alone and feeds every bench toy circuits that cannot regulate.
 
-The benches shunt every node to ground with 1 TOhm (`.options rshunt=1e12`). Magic's substrate mesh joins some pieces of a net only through resistors of 1e10 to 1e15 Ohm, and on the extracted netlist of the compact layout the transient Newton solve stalled there. The load_step bench ran out of its 30 minutes at four corners, and the first 100 ns of its transient at typical took 67 s, against 0.6 s with the shunt. The shunt adds 4 nA to the quiescent current at typical.
+The benches shunt every node to ground with 1 TOhm (`.options rshunt=1e12`). Magic's substrate mesh joins some pieces of a net only through resistors of 1e10 to 1e15 Ohm, and on the extracted netlist of the compact layout the transient Newton solve stalled there. The load_step bench ran out of its 30 minutes at four corners, and the first 100 ns of its transient at typical took 67 s, against 0.6 s with the shunt. The shunt adds 4 nA to the quiescent current at typical. The transient benches also put 1 fF from every node to ground, and the start-up, power-up and line-step benches integrate with Gear's method, because start-up runs at fast_cold stopped on a time step too small at nodes of the metal mesh on some extractions. Magic names the extracted nodes differently on every run, so a solve can fail on one extraction of a layout and not on the next.
 
 ### Loop study
 
