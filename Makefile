@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 # Run the package from this tree, so a planted fault in a copy of the project is what gets built.
 SIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m urban_sizer.cli
 
-.PHONY: ldo install kit size emit netlist layout check test signoff rendered loop-stages pass-stage clean
+.PHONY: ldo install kit size emit netlist layout check test signoff rendered loop-stages pass-stage solve-study clean
 
 ldo: install size emit netlist layout check
 
@@ -55,6 +55,17 @@ loop-stages:
 pass-stage:
 	PYTHONPATH=$(CURDIR) $(PYTHON) studies/pass_stage.py $(BUILD)/ldo.spice --report doc/reports/pass_stage.md \
 		--source "the schematic netlist at commit $$(git rev-parse --short HEAD)"
+
+# The benches' solves over three fresh extractions of the built layout and three net orders of one, outside CI.
+solve-study:
+	mkdir -p $(BUILD)/solve_study
+	pids=""; for run in 1 2 3; do \
+		signoff extract signoff/ldo.toml --to $(BUILD)/solve_study/extract_$$run --out $(BUILD)/solve_study/signoff_$$run \
+			> $(BUILD)/solve_study/extract_$$run.out 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || exit 1; done
+	PYTHONPATH=$(CURDIR) $(PYTHON) studies/solve_study.py $(BUILD)/solve_study/extract_1/ldo.spice \
+		$(BUILD)/solve_study/extract_2/ldo.spice $(BUILD)/solve_study/extract_3/ldo.spice --report doc/reports/bench_solves.md \
+		--source "three signoff extract runs of the layout at commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf $(BUILD)

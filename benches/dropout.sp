@@ -11,8 +11,7 @@ Bload vout 0 I = 20m * min(1, max(v(vout), 0) / 0.2)
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.
 .options klu
-* A tighter reltol than 1e-3: fresh DC solves of the extracted block at 3.6 V fell back to a
-* transient on some extractions, and converged with it.
+* A tighter reltol than 1e-3 for the first solve; solve_begin.inc holds the fallbacks.
 .options reltol=1e-4
 * Magic's substrate mesh joins some pieces of a net only through teraohms, on which the
 * transient Newton solve stalled. 1 TOhm from every node to ground adds 4 nA to IQ at typical.
@@ -24,7 +23,17 @@ Bload vout 0 I = 20m * min(1, max(v(vout), 0) / 0.2)
 
 .control
 set num_threads=1
-dc Vin 1.5 1.0 -0.005
+.endc
+
+* operating point at 1.5 V, and no current in Cout anywhere
+.include solve_begin.inc
+.control
+  dc Vin 1.5 1.0 -0.005
+  let solve_fault = regulation_fault(v(vout)[0], 1.2, v(xdut.ref_ramp)[0], 0.6, v(esr) / 10m)
+.endc
+.include solve_end.inc
+
+.control
 let vin_v = v(vin)
 let vout_v = v(vout)
 let points = length(vout_v)
@@ -43,9 +52,10 @@ while index < points
   let index = index + 1
 end
 
-* operating point at 1.5 V, and no current in Cout anywhere
-let op_fault = 1
-let op_fault = regulation_fault(vout_v[0], 1.2, v(xdut.ref_ramp)[0], 0.6, v(esr) / 10m)
+let op_fault = $solve_failures gt 0
+let solves = $solves
+let solve_fallbacks = $solve_fallbacks
+let solve_failures = $solve_failures
 
 * Where VOUT never regulated, or never fell, the dropout is 1.5 V less VOUT at 1.5 V.
 let dropout = vin_v[0] - start
@@ -65,6 +75,6 @@ if op_fault
   let dropout_mv = 1000 * vin_v[0]
   let vout_peak_error_pct = 100
 end
-print dropout_mv vout_peak_error_pct op_fault
+print dropout_mv vout_peak_error_pct op_fault solves solve_fallbacks solve_failures
 .endc
 .end

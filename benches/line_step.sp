@@ -9,8 +9,7 @@ Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.
 .options klu
-* A tighter reltol than 1e-3: fresh DC solves of the extracted block at 3.6 V fell back to a
-* transient on some extractions, and converged with it.
+* A tighter reltol than 1e-3 for the first solve; solve_begin.inc holds the fallbacks.
 .options reltol=1e-4
 * Magic's substrate mesh joins some pieces of a net only through teraohms, on which the
 * transient Newton solve stalled. 1 TOhm from every node to ground adds 4 nA to IQ at typical.
@@ -26,7 +25,17 @@ Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
 
 .control
 set num_threads=1
-tran 100n 65u
+.endc
+
+* operating point at the start
+.include solve_begin.inc
+.control
+  tran 100n 65u
+  let solve_fault = regulation_fault(v(vout)[0], 1.2, v(xdut.ref_ramp)[0], 0.6, v(esr)[0] / 10m)
+.endc
+.include solve_end.inc
+
+.control
 let error_v = abs(v(vout) - 1.2)
 let points = length(error_v)
 let last = points - 1
@@ -35,15 +44,16 @@ let last = points - 1
 let line_step_error_pct = 100 * error_v[last] / 1.2
 let line_step_dip_pct = 100 * vecmax(error_v * (time ge 5u)) / 1.2
 
-* operating point at the start
-let op_fault = 1
-let op_fault = regulation_fault(v(vout)[0], 1.2, v(xdut.ref_ramp)[0], 0.6, v(esr)[0] / 10m)
+let op_fault = $solve_failures gt 0
+let solves = $solves
+let solve_fallbacks = $solve_fallbacks
+let solve_failures = $solve_failures
 
 * Out of regulation before the step, both figures read 100%.
 if op_fault
   let line_step_error_pct = 100
   let line_step_dip_pct = 100
 end
-print line_step_error_pct line_step_dip_pct op_fault
+print line_step_error_pct line_step_dip_pct op_fault solves solve_fallbacks solve_failures
 .endc
 .end

@@ -11,8 +11,7 @@ Bload load 0 I = v(set) * min(1, max(v(load), 0) / 0.2)
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.
 .options klu
-* A tighter reltol than 1e-3: fresh DC solves of the extracted block at 3.6 V fell back to a
-* transient on some extractions, and converged with it.
+* A tighter reltol than 1e-3 for the first solve; solve_begin.inc holds the fallbacks.
 .options reltol=1e-4
 * Magic's substrate mesh joins some pieces of a net only through teraohms, on which the
 * transient Newton solve stalled. 1 TOhm from every node to ground adds 4 nA to IQ at typical.
@@ -27,7 +26,17 @@ Bload load 0 I = v(set) * min(1, max(v(load), 0) / 0.2)
 
 .control
 set num_threads=1
-tran 20n 40u
+.endc
+
+* operating point at the start
+.include solve_begin.inc
+.control
+  tran 20n 40u
+  let solve_fault = regulation_fault(v(vout)[0], 1.2, v(xdut.ref_ramp)[0], 0.6, v(esr)[0] / 10m)
+.endc
+.include solve_end.inc
+
+.control
 let before = v(vout)[0]
 let undershoot = before - vecmin(v(vout))
 let quiescent = -i(Vin)[0] - i(Vmeter)[0]
@@ -36,9 +45,10 @@ let settle_time = 100n * undershoot / 20m
 let fom_ns = 1e9 * settle_time * quiescent / 20m
 let iq_ua = 1e6 * quiescent
 
-* operating point at the start
-let op_fault = 1
-let op_fault = regulation_fault(v(vout)[0], 1.2, v(xdut.ref_ramp)[0], 0.6, v(esr)[0] / 10m)
+let op_fault = $solve_failures gt 0
+let solves = $solves
+let solve_fallbacks = $solve_fallbacks
+let solve_failures = $solve_failures
 
 * Out of regulation, VOUT falls all the way and the ground takes 1 mA.
 if op_fault
@@ -46,6 +56,6 @@ if op_fault
   let iq_ua = 1000
   let fom_ns = 1e9 * 100n * 1.2 / 20m * 1m / 20m
 end
-print undershoot_mv fom_ns iq_ua op_fault
+print undershoot_mv fom_ns iq_ua op_fault solves solve_fallbacks solve_failures
 .endc
 .end

@@ -13,8 +13,7 @@ Iprobe 0 vsense dc 0 ac 0
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.
 .options klu
-* A tighter reltol than 1e-3: fresh DC solves of the extracted block at 3.6 V fell back to a
-* transient on some extractions, and converged with it.
+* A tighter reltol than 1e-3 for the first solve; solve_begin.inc holds the fallbacks.
 .options reltol=1e-4
 * Magic's substrate mesh joins some pieces of a net only through teraohms, on which the
 * transient Newton solve stalled. 1 TOhm from every node to ground adds 4 nA to IQ at typical.
@@ -29,15 +28,36 @@ Iprobe 0 vsense dc 0 ac 0
 
 .control
 set num_threads=1
+.endc
 
-* voltage injection, then current injection
-ac dec 20 1m 100meg
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 20 1m 100meg
+* voltage injection
+.include solve_begin.inc
+.control
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 20 1m 100meg
+  set voltage_run = $curplot
+  setplot previous
+  let solve_fault = regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+.endc
+.include solve_end.inc
 
+* current injection
+.include solve_begin.inc
+.control
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 20 1m 100meg
+  set current_run = $curplot
+  setplot previous
+  let solve_fault = regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+.endc
+.include solve_end.inc
+
+.control
+setplot $current_run
 * Tv = -v(vout)/v(vsense); Ti = i into the VOUT side over i into the VSENSE side.
-let tv = -ac1.v(vout) / ac1.v(vsense)
+let tv = -{$voltage_run}.v(vout) / {$voltage_run}.v(vsense)
 let ti = i(Vprobe) / (1 - i(Vprobe))
 let loop_gain = (tv * ti - 1) / (tv + ti + 2)
 let gain_db = db(loop_gain)
@@ -75,9 +95,9 @@ while index < points
 end
 
 * amplifier gain at the lowest frequency, from its differential input to ea_out
-let ea_input = ac1.v(xdut.ref_ramp) - ac1.v(xdut.fb)
-let ea_gain_db = db(ac1.v(xdut.ea_out)[0] / ea_input[0])
-let gate_over_ea_db = db(ac1.v(xdut.gate)[0] / ac1.v(xdut.ea_out)[0])
+let ea_input = {$voltage_run}.v(xdut.ref_ramp) - {$voltage_run}.v(xdut.fb)
+let ea_gain_db = db({$voltage_run}.v(xdut.ea_out)[0] / ea_input[0])
+let gate_over_ea_db = db({$voltage_run}.v(xdut.gate)[0] / {$voltage_run}.v(xdut.ea_out)[0])
 let loop_gain_dc_db = gain_db[0]
 
 * A loop gain that starts out negative is positive feedback at DC, whatever its margin reads.
@@ -85,8 +105,10 @@ let positive_feedback = 1
 let positive_feedback = abs(phase_deg[0]) gt 90
 
 * both injections' operating points
-let op_fault = 1
-let op_fault = regulation_fault(op1.v(vout), 1.2, op1.v(xdut.ref_ramp), 0.6, op1.v(esr) / 10m) | regulation_fault(op2.v(vout), 1.2, op2.v(xdut.ref_ramp), 0.6, op2.v(esr) / 10m)
+let op_fault = $solve_failures gt 0
+let solves = $solves
+let solve_fallbacks = $solve_fallbacks
+let solve_failures = $solve_failures
 
 * Out of regulation or with positive feedback, every figure reads 0.
 if op_fault | positive_feedback
@@ -98,5 +120,6 @@ if op_fault | positive_feedback
   let loop_gain_dc_db = 0
 end
 print pm_deg crossover_hz crossings ea_gain_db gate_over_ea_db loop_gain_dc_db op_fault positive_feedback
+print solves solve_fallbacks solve_failures
 .endc
 .end

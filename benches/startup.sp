@@ -9,8 +9,7 @@ Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.
 .options klu
-* A tighter reltol than 1e-3: fresh DC solves of the extracted block at 3.6 V fell back to a
-* transient on some extractions, and converged with it.
+* A tighter reltol than 1e-3 for the first solve; solve_begin.inc holds the fallbacks.
 .options reltol=1e-4
 * Magic's substrate mesh joins some pieces of a net only through teraohms, on which the
 * transient Newton solve stalled. 1 TOhm from every node to ground adds 4 nA to IQ at typical.
@@ -23,9 +22,19 @@ Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
 
 .control
 set num_threads=1
-* Steps of 100 ns read the figures of 50 ns steps within 0.02 points of peak error and 1% of
-* inrush in half the time; steps of 200 ns read the inrush 6% high at fast_cold.
-tran 100n 250u
+.endc
+
+* the start, disabled or unpowered
+.include solve_begin.inc
+.control
+  * Steps of 100 ns read the figures of 50 ns steps within 0.02 points of peak error and 1% of
+  * inrush in half the time; steps of 200 ns read the inrush 6% high at fast_cold.
+  tran 100n 250u
+  let solve_fault = off_fault(v(vout)[0], v(esr)[0] / 10m)
+.endc
+.include solve_end.inc
+
+.control
 let edge = 1u
 let vout_v = v(vout)
 let error_v = abs(vout_v - 1.2)
@@ -59,7 +68,10 @@ let settle_time_us = 1e6 * settle_time
 
 * The end of the run is checked without Cout's current, which there is a settling tail.
 let op_fault = 1
-let op_fault = regulation_fault(vout_v[last], 1.2, v(xdut.ref_ramp)[last], 0.6, 0)
+let op_fault = regulation_fault(vout_v[last], 1.2, v(xdut.ref_ramp)[last], 0.6, 0) | ($solve_failures gt 0)
+let solves = $solves
+let solve_fallbacks = $solve_fallbacks
+let solve_failures = $solve_failures
 
 * A start that ends out of regulation fails every figure.
 if op_fault
@@ -68,6 +80,6 @@ if op_fault
   let settle_time_us = 1e6 * window
   let inrush_ma = 1000
 end
-print peak_error_pct settle_error_pct settle_time_us inrush_ma op_fault
+print peak_error_pct settle_error_pct settle_time_us inrush_ma op_fault solves solve_fallbacks solve_failures
 .endc
 .end

@@ -1,0 +1,20 @@
+* One solve by the benches' fixed sequence, closed by solve_end.inc
+.control
+* Step 0 solves with the deck's own options and ngspice's usual chain, step 1 with reltol 1e-3, and
+* step 2 by a 2 ms transient operating point alone. Between the two includes the deck runs its
+* analysis and sets solve_fault with its own operating-point check, and a faulty result goes on
+* to the next step.
+set solve_step = 0
+while 1
+  if $solve_step eq 0
+    option reltol=1e-4
+    optran 1 1 1 100n 10u 0
+  end
+  if $solve_step eq 1
+    option reltol=1e-3
+  end
+  if $solve_step eq 2
+    option reltol=1e-4
+    optran 0 0 0 1u 2m 0
+  end
+.endc
