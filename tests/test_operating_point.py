@@ -58,6 +58,39 @@ def test_one_bad_point_of_a_sweep_in_either_order_is_a_fault(name, vout, cout):
     assert regulation_fault(vout, [0.6, 0.6], cout, name) == 1
 
 
+
+def off_fault(vout: list[float], cout: list[float], name: str) -> float:
+    deck = "\n".join([
+        "off-state check alone",
+        f".include {CHECK}",
+        "V1 a 0 1",
+        "R1 a 0 1k",
+        ".control",
+        "op",
+        f"compose vout values {' '.join(f'{value:.9g}' for value in vout)}",
+        f"compose cout values {' '.join(f'{value:.9g}' for value in cout)}",
+        "let op_fault = off_fault(vout, cout)",
+        "print op_fault",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    return sim.run(f"operating_point/off_{name}", deck, ["op_fault"])["op_fault"]
+
+
+@pytest.mark.parametrize("name, vout, cout, fault", [
+    ("off", [0.0], [0.0], 0),
+    ("vout_just_over", [0.0601], [0.0], 1),
+    ("vout_just_under", [0.0599], [0.0], 0),
+    ("vout_just_over_below_ground", [-0.0601], [0.0], 1),
+    ("cout_just_over", [0.0], [1.01e-6], 1),
+    ("cout_just_over_outward", [0.0], [-1.01e-6], 1),
+    ("cout_inside", [0.0], [0.99e-6], 0),
+    ("bad_first", [0.07, 0.0], [0.0, 0.0], 1),
+    ("bad_last", [0.0, 0.07], [0.0, 0.0], 1),
+])
+def test_each_limit_of_the_off_state_check(name, vout, cout, fault):
+    assert off_fault(vout, cout, name) == fault
+
 def test_a_missing_check_file_fails(tmp_path):
     text = Path("benches/psrr.sp").read_text().replace("operating_point.inc", "no_such_check.inc")
     (tmp_path / "psrr.sp").write_text(text)

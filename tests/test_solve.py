@@ -1,0 +1,109 @@
+"""The benches' solve sequence on toys: a second DC state, a circuit with no DC state, and the solve counts."""
+
+import math
+from pathlib import Path
+
+import pytest
+from scipy.optimize import brentq
+
+from urban_sizer import bench, sim
+from urban_sizer.limits import Corner
+
+TYPICAL = Corner("typical", "tt", 3.3, 27)
+CASES = Path("tests/cases")
+LATCH = CASES / "toy_latch.spice"
+COUNTS = ["solves", "solve_fallbacks", "solve_failures"]
+
+
+def held_bias() -> float:
+    """The latch toy's bias node in its set state, where 1 uA times its sigmoid flows in 1 MOhm."""
+    return brentq(lambda s: s - 1 / (1 + math.exp(-(s - 0.5) / 0.05)), 0.9, 1.1)
+
+
+def latch_vout(vin: float, load: float) -> float:
+    pull = 0.73 / (1 + math.exp(-(held_bias() - 0.5) / 0.05))
+    return 0.47 + pull + 1e-3 * (vin - 3.3) - load / 1e4
+
+
+def test_restart_reads_the_second_dc_state():
+    figures = bench.run("solve/restart_latch", "restart", LATCH, TYPICAL,
+                        ["vout_error_pct", "op_fault", *COUNTS], params={"iload": "0.1m"})
+    assert figures["vout_error_pct"] == 100
+    assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (1, 0, 1)
+
+
+def test_a_transient_operating_point_would_hide_the_second_state():
+    text = bench.deck(Path("benches/restart.sp"), LATCH, TYPICAL, {"iload": "0.1m"})
+    assert text.count("\nop\n") == 1
+    figures = sim.run("solve/restart_latch_transient", text.replace("\nop\n", "\noptran 0 0 0 1u 2m 0\nop\n"),
+                      ["vout_error_pct", "op_fault"])
+    assert figures["op_fault"] == 0
+    assert figures["vout_error_pct"] == pytest.approx(100 * abs(latch_vout(3.3, 0.1e-3) - 1.2) / 1.2, abs=1e-3)
+
+
+def test_psrr_reaches_the_set_state_by_a_fallback():
+    figures = bench.run("solve/psrr_latch", "psrr", LATCH, TYPICAL,
+                        ["psrr_10k_db", "op_fault", *COUNTS], params={"iload": "20m"})
+    omega = 2 * math.pi * 10e3
+    cout = 0.01 + 1 / (1j * omega * 100e-9)
+    sigmoid = 1 / (1 + math.exp(-(held_bias() - 0.5) / 0.05))
+    slope = sigmoid * (1 - sigmoid) / 0.05
+    kick = 1j * omega * 1e-12 / (1j * omega * 1e-12 + 1e-6 - 1e-6 * slope)
+    ripple = (1e-3 + 0.73 * slope * kick) * 1e4 / (1e4 + 1 / cout)
+    assert figures["op_fault"] == 0
+    assert figures["psrr_10k_db"] == pytest.approx(20 * math.log10(abs(ripple)), abs=0.005)
+    assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (1, 1, 0)
+
+
+def test_a_sweep_that_converges_to_the_second_state_fails_every_step():
+    """ngspice takes a sweep's transient operating point only where its first point does not converge."""
+    figures = bench.run("solve/line_load_latch", "line_load", LATCH, TYPICAL, ["vout_error_pct", "op_fault", *COUNTS])
+    assert figures["op_fault"] == 1
+    assert figures["vout_error_pct"] == 100
+    assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (4, 4, 4)
+
+
+@pytest.mark.parametrize("deck, toy, params, solves", [
+    ("line_load", "toy_regulator.spice", {}, 4),
+    ("dropout", "toy_regulator.spice", {}, 1),
+    ("quiescent", "toy_regulator.spice", {"vdd": 3.6}, 2),
+    ("loop", "toy_loop.spice", {"iload": "0.1m"}, 2),
+    ("psrr", "toy_ripple.spice", {"iload": "20m"}, 1),
+    ("load_step", "toy_regulator.spice", {}, 1),
+    ("line_step", "toy_regulator.spice", {"iload": "20m", "vdd": 3.6}, 1),
+    ("restart", "toy_regulator.spice", {"iload": "0.1m"}, 1),
+    ("startup", "toy_startup.spice", {"iload": "0.1m"}, 1),
+    ("powerup", "toy_startup.spice", {"iload": "0.1m"}, 1),
+])
+def test_each_bench_counts_its_solves(deck, toy, params, solves):
+    figures = bench.run(f"solve/counts_{deck}", deck, CASES / toy, TYPICAL, ["op_fault", *COUNTS], params=params)
+    assert figures["op_fault"] == 0
+    assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (solves, 0, 0)
+
+
+@pytest.mark.parametrize("deck, params, solves", [
+    ("line_load", {}, 4),
+    ("quiescent", {"vdd": 3.6}, 2),
+    ("loop", {"iload": "0.1m"}, 2),
+    ("psrr", {"iload": "20m"}, 1),
+])
+def test_a_block_with_no_dc_state_fails_every_step_of_every_solve(deck, params, solves):
+    figures = bench.run(f"solve/no_state_{deck}", deck, CASES / "toy_no_operating_point.spice", TYPICAL,
+                        ["op_fault", *COUNTS], params=params)
+    assert figures["op_fault"] == 1
+    assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (solves, solves, solves)
+
+
+def test_a_missing_sequence_include_fails():
+    with pytest.raises(sim.SimulationError, match="solve_begin.inc"):
+        bench.resolve_includes([".include solve_begin.inc"], Path("tests/cases"))
+
+
+def test_a_start_that_is_not_off_fails(tmp_path):
+    netlist = tmp_path / "always_on.spice"
+    netlist.write_text((CASES / "toy_startup.spice").read_text().replace("(v(EN, VSS) > 0.6) * ", ""))
+    figures = bench.run("solve/startup_always_on", "startup", netlist, TYPICAL,
+                        ["peak_error_pct", "inrush_ma", "op_fault", *COUNTS], params={"iload": "0.1m"})
+    assert figures["op_fault"] == 1
+    assert figures["peak_error_pct"] == 100 and figures["inrush_ma"] == 1000
+    assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (1, 1, 1)

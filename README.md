@@ -67,7 +67,23 @@ When gmin and source stepping both fail, ngspice falls back to a short transient
 
 The benches start the DC solve from the regulated point with a nodeset, and the restart bench starts it from VOUT = 0.47 V instead. `tests/test_operating_point.py` tests the check alone and feeds every bench toy circuits that cannot regulate.
 
-The benches shunt every node to ground with 1 TOhm (`.options rshunt=1e12`). Magic's substrate mesh joins some pieces of a net only through resistors of 1e10 to 1e15 Ohm, and on the extracted netlist of the compact layout the transient Newton solve stalled there. The load_step bench ran out of its 30 minutes at four corners, and the first 100 ns of its transient at typical took 67 s, against 0.6 s with the shunt. The shunt adds 4 nA to the quiescent current at typical. The transient benches also put 1 fF from every node to ground, and the start-up, power-up and line-step benches integrate with Gear's method, because start-up runs at fast_cold stopped on a time step too small at nodes of the metal mesh on some extractions. Magic names the extracted nodes differently on every run, so a solve can fail on one extraction of a layout and not on the next.
+### Solve sequence
+
+Magic names the pieces of the extracted nets differently on every run, so ngspice orders its matrix differently, and a DC solve that converges on one extraction of a layout can fail on the next. No single set of solver options holds on every extraction, so every solve of a bench runs through one fixed sequence, and each step's result must pass the operating-point check before the bench measures.
+
+| Step | Solve |
+|---|---|
+| 0 | the deck's own options: the nodeset at the regulated point, reltol 1e-4 and ngspice's usual chain of gmin and source stepping |
+| 1 | the same with reltol 1e-3 |
+| 2 | a transient operating point alone, 2 ms in steps of 1 us, with reltol 1e-4 |
+
+The sequence is written once, in `benches/solve_begin.inc` and `benches/solve_end.inc`, which open and close a loop around the bench's own analysis and check. Each bench prints how many solves it made (`solves`), how many needed a fallback (`solve_fallbacks`) and how many failed every step (`solve_failures`), and `.ci/run` prints the totals over the design's bench runs. A solve that fails every step leaves the bench's failing figures. The restart bench keeps its single solve from VOUT = 0.47 V, because a fallback from another start would replace the second DC state that it looks for. The start-up and power-up benches check their start against the disabled or unpowered block instead, with VOUT under 60 mV and under 1 uA into Cout.
+
+In a DC sweep, ngspice takes the transient operating point only where a point does not converge. A sweep that converges to a second DC state therefore stays there at every step and reads a failing number. `tests/test_solve.py` shows both cases on a toy with two DC states.
+
+`make solve-study`, run after `make layout` and outside CI, extracts the layout three times with `signoff extract`, makes three fixed net orders of the first extraction (elements reversed, elements shuffled with a fixed seed, and every numbered piece of a net renamed), and runs the DC and AC benches on all six at every corner at 3.6 V, the loop at its five loads. It runs them with the first step alone, with the first step without the nodeset and with ngspice's reltol of 1e-3, and with the sequence, and with the sequence at 1.5 V too. `doc/reports/bench_solves.md` counts the solves that converged at once, needed a fallback or failed, with the time of each run. `tests/test_solve_study.py` tests its option sets, net orders and counts.
+
+The benches shunt every node to ground with 1 TOhm (`.options rshunt=1e12`). Magic's substrate mesh joins some pieces of a net only through resistors of 1e10 to 1e15 Ohm, and on the extracted netlist of the compact layout the transient Newton solve stalled there. The load_step bench ran out of its 30 minutes at four corners, and the first 100 ns of its transient at typical took 67 s, against 0.6 s with the shunt. The shunt adds 4 nA to the quiescent current at typical. The transient benches also put 1 fF from every node to ground, and the start-up, power-up and line-step benches integrate with Gear's method, because start-up runs at fast_cold stopped on a time step too small at nodes of the metal mesh on some extractions.
 
 ### Loop study
 
