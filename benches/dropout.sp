@@ -30,6 +30,7 @@ set num_threads=1
 .control
   dc Vin 1.5 1.0 -0.005
   let solve_fault = regulation_fault(v(vout)[0], 1.2, v(xdut.ref_ramp)[0], 0.6, v(esr) / 10m)
+  let solve_unconverged = vecmax(abs(v(esr) / 10m)) gt 1u
 .endc
 .include solve_end.inc
 

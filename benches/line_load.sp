@@ -33,6 +33,7 @@ alter @vset[dc] = 0.1m
   dc Vin 1.5 3.6 0.1
   set light_run = $curplot
   let solve_fault = regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+  let solve_unconverged = vecmax(abs(v(esr) / 10m)) gt 1u
 .endc
 .include solve_end.inc
 .control
@@ -43,6 +44,7 @@ alter @vset[dc] = 20m
   dc Vin 1.5 3.6 0.1
   set full_run = $curplot
   let solve_fault = regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+  let solve_unconverged = vecmax(abs(v(esr) / 10m)) gt 1u
 .endc
 .include solve_end.inc
 
@@ -55,6 +57,7 @@ alter @vin[dc] = 1.5
   dc Vset 0.1m 20m 0.995m
   set low_run = $curplot
   let solve_fault = regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+  let solve_unconverged = vecmax(abs(v(esr) / 10m)) gt 1u
 .endc
 .include solve_end.inc
 .control
@@ -65,6 +68,7 @@ alter @vin[dc] = 3.6
   dc Vset 0.1m 20m 0.995m
   set high_run = $curplot
   let solve_fault = regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+  let solve_unconverged = vecmax(abs(v(esr) / 10m)) gt 1u
 .endc
 .include solve_end.inc
 

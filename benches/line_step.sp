@@ -32,6 +32,7 @@ set num_threads=1
 .control
   tran 100n 65u
   let solve_fault = regulation_fault(v(vout)[0], 1.2, v(xdut.ref_ramp)[0], 0.6, v(esr)[0] / 10m)
+  let solve_unconverged = vecmax(abs(v(esr)[0] / 10m)) gt 1u
 .endc
 .include solve_end.inc
 

@@ -39,6 +39,7 @@ set num_threads=1
   set voltage_run = $curplot
   setplot previous
   let solve_fault = regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+  let solve_unconverged = vecmax(abs(v(esr) / 10m)) gt 1u
 .endc
 .include solve_end.inc
 
@@ -51,6 +52,7 @@ set num_threads=1
   set current_run = $curplot
   setplot previous
   let solve_fault = regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+  let solve_unconverged = vecmax(abs(v(esr) / 10m)) gt 1u
 .endc
 .include solve_end.inc
 

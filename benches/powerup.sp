@@ -31,6 +31,7 @@ set num_threads=1
   * inrush in half the time; steps of 200 ns read the inrush 6% high at fast_cold.
   tran 100n 250u
   let solve_fault = off_fault(v(vout)[0], v(esr)[0] / 10m)
+  let solve_unconverged = vecmax(abs(v(esr)[0] / 10m)) gt 1u
 .endc
 .include solve_end.inc
 

@@ -31,6 +31,7 @@ set num_threads=1
   set psrr_run = $curplot
   setplot previous
   let solve_fault = regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+  let solve_unconverged = vecmax(abs(v(esr) / 10m)) gt 1u
 .endc
 .include solve_end.inc
 

@@ -32,6 +32,7 @@ set num_threads=1
   op
   set light_run = $curplot
   let solve_fault = regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+  let solve_unconverged = vecmax(abs(v(esr) / 10m)) gt 1u
 .endc
 .include solve_end.inc
 .control
@@ -45,6 +46,7 @@ let light = 1e6 * (-i(Vin) - i(Vmeter))
   dc Vset 0.1m 20m 0.995m
   set full_run = $curplot
   let solve_fault = regulation_fault(v(vout), 1.2, v(xdut.ref_ramp), 0.6, v(esr) / 10m)
+  let solve_unconverged = vecmax(abs(v(esr) / 10m)) gt 1u
 .endc
 .include solve_end.inc
 .control

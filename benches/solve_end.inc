@@ -11,6 +11,19 @@
   if $solve_step ge $solve_last
     break
   end
+
+  * The transient operating point follows only a solve that did not converge, which leaves current in
+  * Cout. A converged state out of regulation is the block's own, and a transient from zero can stop
+  * on its time step there, which aborts the run.
+  if $solve_step eq 1
+    set solve_converged = 0
+    if solve_unconverged eq 0
+      set solve_converged = 1
+    end
+    if $solve_converged
+      break
+    end
+  end
   let solve_next = $solve_step + 1
   set solve_step = "$&solve_next"
 end

@@ -146,6 +146,11 @@ def permutations(netlist: Path, folder: Path) -> list[Path]:
     return paths
 
 
+def label(netlist: Path) -> str:
+    """An extraction by the folder that signoff extract wrote it to, a net order by its file."""
+    return netlist.stem if netlist.parent.name == "permutations" else netlist.parent.name
+
+
 def points(supply: float) -> list[tuple[str, dict]]:
     """The DC and AC benches at one end of the line; the line and dropout benches sweep VIN themselves."""
     swept = [("line_load", {}), ("dropout", {})] if supply == HIGH_LINE else []
@@ -196,7 +201,7 @@ def report(netlists: list[Path], source: str, started: datetime, jobs: list[dict
         "# Bench solves over extractions",
         "",
         "We ran the DC and AC benches of the regulator on "
-        f"{len(netlists)} netlists: " + ", ".join(f"`{path.name}`" for path in netlists) + ". "
+        f"{len(netlists)} netlists: " + ", ".join(label(path) for path in netlists) + ". "
         "The reversed, shuffled and renamed ones are fixed net orders of the first extraction. Each bench "
         "ran at every corner of the sign-off, the loop at its five loads, with three option sets. Today's is "
         "the first solve of the sequence alone (the nodeset at the regulated point and reltol 1e-4), none is "
@@ -247,16 +252,17 @@ def main() -> int:
         netlists = arguments.netlists + permutations(arguments.netlists[0], FOLDER / "permutations")
         jobs = []
         for netlist in netlists:
-            label = netlist.stem if netlist.parent.name == "permutations" else netlist.parent.name
+            name_of_netlist = label(netlist)
             for corner in corners():
                 for name in SETS:
                     supplies = (HIGH_LINE, LOW_LINE) if name == "sequence" else (HIGH_LINE,)
                     for supply in supplies:
                         for bench, params in points(supply):
                             tag = "_".join(str(value) for value in params.values())
-                            jobs.append({"set": name, "netlist": label, "bench": bench, "corner": corner.name,
+                            jobs.append({"set": name, "netlist": name_of_netlist, "bench": bench,
+                                         "corner": corner.name,
                                          "supply": supply, "params": params,
-                                         "name": f"solve_study/{label}/{name}/{bench}_{corner.name}_{tag}",
+                                         "name": f"solve_study/{name_of_netlist}/{name}/{bench}_{corner.name}_{tag}",
                                          "deck": deck(bench, netlist, corner, params, name)})
     except (StudyError, limits.LimitsError, KeyError, ValueError) as error:
         print(f"solve_study: {error}", file=sys.stderr)

@@ -13,8 +13,8 @@ CHECK = Path("benches/operating_point.inc").resolve()
 SPECIFICATION = limits.load("signoff/ldo.limits.toml")
 
 
-def regulation_fault(vout: list[float], ramp: list[float], cout: list[float], name: str) -> float:
-    vectors = {"vout": vout, "ramp": ramp, "cout": cout}
+def check(expression: str, vectors: dict[str, list[float]], name: str) -> float:
+    """One of the checks alone, on vectors composed in the deck."""
     deck = "\n".join([
         "operating-point check alone",
         f".include {CHECK}",
@@ -23,12 +23,16 @@ def regulation_fault(vout: list[float], ramp: list[float], cout: list[float], na
         ".control",
         "op",
         *(f"compose {key} values {' '.join(f'{value:.9g}' for value in values)}" for key, values in vectors.items()),
-        "let op_fault = regulation_fault(vout, 1.2, ramp, 0.6, cout)",
+        f"let op_fault = {expression}",
         "print op_fault",
         ".endc",
         ".end",
     ]) + "\n"
     return sim.run(f"operating_point/{name}", deck, ["op_fault"])["op_fault"]
+
+
+def regulation_fault(vout: list[float], ramp: list[float], cout: list[float], name: str) -> float:
+    return check("regulation_fault(vout, 1.2, ramp, 0.6, cout)", {"vout": vout, "ramp": ramp, "cout": cout}, name)
 
 
 @pytest.mark.parametrize("name, vout, ramp, cout, fault", [
@@ -60,21 +64,7 @@ def test_one_bad_point_of_a_sweep_in_either_order_is_a_fault(name, vout, cout):
 
 
 def off_fault(vout: list[float], cout: list[float], name: str) -> float:
-    deck = "\n".join([
-        "off-state check alone",
-        f".include {CHECK}",
-        "V1 a 0 1",
-        "R1 a 0 1k",
-        ".control",
-        "op",
-        f"compose vout values {' '.join(f'{value:.9g}' for value in vout)}",
-        f"compose cout values {' '.join(f'{value:.9g}' for value in cout)}",
-        "let op_fault = off_fault(vout, cout)",
-        "print op_fault",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    return sim.run(f"operating_point/off_{name}", deck, ["op_fault"])["op_fault"]
+    return check("off_fault(vout, cout)", {"vout": vout, "cout": cout}, f"off_{name}")
 
 
 @pytest.mark.parametrize("name, vout, cout, fault", [

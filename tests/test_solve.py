@@ -41,18 +41,13 @@ def test_a_transient_operating_point_would_hide_the_second_state():
     assert figures["vout_error_pct"] == pytest.approx(100 * abs(latch_vout(3.3, 0.1e-3) - 1.2) / 1.2, abs=1e-3)
 
 
-def test_psrr_reaches_the_set_state_by_a_fallback():
+def test_an_analysis_that_converges_to_the_second_state_fails_every_step():
+    """A converged state takes no transient operating point, whose start from zero would reach the set state."""
     figures = bench.run("solve/psrr_latch", "psrr", LATCH, TYPICAL,
                         ["psrr_10k_db", "op_fault", *COUNTS], params={"iload": "20m"})
-    omega = 2 * math.pi * 10e3
-    cout = 0.01 + 1 / (1j * omega * 100e-9)
-    sigmoid = 1 / (1 + math.exp(-(held_bias() - 0.5) / 0.05))
-    slope = sigmoid * (1 - sigmoid) / 0.05
-    kick = 1j * omega * 1e-12 / (1j * omega * 1e-12 + 1e-6 - 1e-6 * slope)
-    ripple = (1e-3 + 0.73 * slope * kick) * 1e4 / (1e4 + 1 / cout)
-    assert figures["op_fault"] == 0
-    assert figures["psrr_10k_db"] == pytest.approx(20 * math.log10(abs(ripple)), abs=0.005)
-    assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (1, 1, 0)
+    assert figures["op_fault"] == 1
+    assert figures["psrr_10k_db"] == 0
+    assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (1, 1, 1)
 
 
 def test_a_sweep_that_converges_to_the_second_state_fails_every_step():
