@@ -9,7 +9,7 @@ Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.
 .options klu
-* A tighter reltol than 1e-3 for the first solve; solve_begin.inc holds the fallbacks.
+* A tighter reltol than 1e-3 for the first solve. solve_begin.inc holds the fallbacks.
 .options reltol=1e-4
 * Magic's substrate mesh joins some pieces of a net only through teraohms, on which the
 * transient Newton solve stalled. 1 TOhm from every node to ground adds 4 nA to IQ at typical.

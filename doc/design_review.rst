@@ -265,3 +265,51 @@ supply a requirement, comes with the next PSRR attempt, and every miss stands in
        at 0.1 and 20 mA, and its row holds VOUT within vout_accuracy 50 us later. In the sign-off run of
        commit a7bd36f the dip is 0.85% at worst. The short-circuit case above runs with the plain
        diode at every corner. The SOA check is part of the own rule script, not built yet.
+
+Fourth review of the plan
+-------------------------
+
+The fourth review ran the regulator's sign-off twice on fresh clones of commit 31ee382, both ending
+SIGNOFF FAIL on a DC solve that fell back to ngspice's transient operating point, and read the
+changed PSRR plan against the measured stage table. The table lists the findings on the benches'
+solves, which we have worked on. Findings 22 to 27 come with the PSRR work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The benches' DC solves passed or failed with the extraction's net names. Two fresh sign-off
+       runs of one commit failed at psrr and line_step at fast_cold, 3.6 V, 20 mA, and at the loop at
+       slow_cold, 3.6 V, 0.1 mA, where an earlier run had passed, and no single set of solver options
+       held over six extractions.
+     - critical
+     - Every solve of a bench runs through one fixed sequence: the deck's own options, then reltol
+       1e-3, then a transient operating point of 2 ms alone where the second step did not converge.
+       A converged state out of regulation keeps its failing figures. Each result must pass the bench's
+       operating-point check before the bench measures, and each bench prints its solves, the
+       solves that needed a fallback and those that failed every step, which CI sums over the run.
+       On an extraction where psrr at fast_cold, 3.6 V, 20 mA fell back to ngspice's transient with
+       the old options, the second step solved it and read -57.9056 dB, against -57.9057 dB on the
+       extractions that converged at once.
+     - ``make solve-study`` runs the DC and AC benches at every corner on three fresh extractions and
+       three fixed net orders of one, with the old options, none and the sequence, and the bench
+       solves report counts the solves. ``tests/test_solve.py`` feeds the benches a toy with two DC
+       states and a toy with none. The bench solves notes in ``doc/reports`` give three fresh
+       sign-off runs of one commit.
+   * - 21
+     - A fallback from another start can replace a second DC state that the restart bench looks
+       for, so dc_restart could not fail.
+     - major
+     - The restart bench keeps its single solve from VOUT = 0.47 V, and each other bench checks its
+       result against its own target. ngspice's own short transient after a failed solve leaves
+       current in Cout, which the check refuses.
+     - ``tests/test_solve.py`` feeds the restart bench a toy with two DC states, which reads 100%,
+       and shows that the same toy regulates after a transient operating point. A DC sweep takes the
+       transient operating point only where a point does not converge, so the line and load bench on
+       the same toy fails every step and reads 100% too.

@@ -75,11 +75,11 @@ Magic names the pieces of the extracted nets differently on every run, so ngspic
 |---|---|
 | 0 | the deck's own options: the nodeset at the regulated point, reltol 1e-4 and ngspice's usual chain of gmin and source stepping |
 | 1 | the same with reltol 1e-3 |
-| 2 | a transient operating point alone, 2 ms in steps of 1 us, with reltol 1e-4 |
+| 2 | a transient operating point alone, 2 ms in steps of 1 us, with reltol 1e-4, only where step 1 did not converge and left current in Cout |
 
 The sequence is written once, in `benches/solve_begin.inc` and `benches/solve_end.inc`, which open and close a loop around the bench's own analysis and check. Each bench prints how many solves it made (`solves`), how many needed a fallback (`solve_fallbacks`) and how many failed every step (`solve_failures`), and `.ci/run` prints the totals over the design's bench runs. A solve that fails every step leaves the bench's failing figures. The restart bench keeps its single solve from VOUT = 0.47 V, because a fallback from another start would replace the second DC state that it looks for. The start-up and power-up benches check their start against the disabled or unpowered block instead, with VOUT under 60 mV and under 1 uA into Cout.
 
-In a DC sweep, ngspice takes the transient operating point only where a point does not converge. A sweep that converges to a second DC state therefore stays there at every step and reads a failing number. `tests/test_solve.py` shows both cases on a toy with two DC states.
+A solve that converges to a DC state out of regulation takes no transient operating point, because that state is the block's own, and a transient from zero can stop on its time step there, which aborts the run. Such a solve reads the bench's failing figures, as the quarter-width fault needs. In a DC sweep, ngspice takes the transient operating point only where a point does not converge anyway. `tests/test_solve.py` shows both on a toy with two DC states.
 
 `make solve-study`, run after `make layout` and outside CI, extracts the layout three times with `signoff extract`, makes three fixed net orders of the first extraction (elements reversed, elements shuffled with a fixed seed, and every numbered piece of a net renamed), and runs the DC and AC benches on all six at every corner at 3.6 V, the loop at its five loads. It runs them with the first step alone, with the first step without the nodeset and with ngspice's reltol of 1e-3, and with the sequence, and with the sequence at 1.5 V too. `doc/reports/bench_solves.md` counts the solves that converged at once, needed a fallback or failed, with the time of each run. `tests/test_solve_study.py` tests its option sets, net orders and counts.
 
@@ -114,7 +114,7 @@ The rest of the block stands in rows to the right of a strip of Metal4 columns, 
 
 ## Status
 
-The regulator is laid out as a compact block and extracted, with a 16,000 um pass device whose gate diode a cascode holds at the pass device's VSD (the held gate diode note in `doc/reports`). The sign-off run of commit 94b8a46 on 25 December 2026 passed DRC, LVS and extraction, and its spec rows are met except those listed in `signoff/pending`. Five of its six planted faults failed as they must. The patch of pass_quarter_width no longer applied to the redrawn design point, so that run could not plant it, and the next commit writes the patch again. No bench of the design found its operating point out of regulation.
+The regulator is laid out as a compact block and extracted, with a 16,000 um pass device whose gate diode a cascode holds at the pass device's VSD (the held gate diode note in `doc/reports`). Three sign-off runs of commit 7afaa1d on clean clones, on 25 December 2026, each ended SIGNOFF OPEN. They passed DRC, LVS, extraction and all six planted faults, and their spec rows are met except those listed in `signoff/pending`. No figure differs between the three by more than 0.0154 in its unit, and two solves of 1,392 needed a fallback (the bench solves notes in `doc/reports`). The table gives run C, which needed none.
 
 | Row | Limit | Worst after extraction | Where |
 |---|---|---|---|
@@ -129,15 +129,17 @@ The regulator is laid out as a compact block and extracted, with a 16,000 um pas
 | node_wiring, the project's own | 30 fF | 332.9 fF on nbl, not met | every corner |
 | pass_vin_side, the project's own | within 20 % of 0.65 Ohm | +1.6 % | fast_hot |
 | pass_vout_side, the project's own | within 20 % of 0.65 Ohm | +0.03 % | fast_cold_wcs |
-| startup_peak, the project's own | 1.5 % | 0.93 % | slow_cold, 0.1 mA |
+| startup_peak, the project's own | 1.5 % | 1.00 % | slow_cold, 0.1 mA |
 | startup_settling, the project's own | 1 % | 0.17 % | slow_hot, 20 mA |
 | startup_inrush, the project's own | 40 mA | 23.0 mA | slow_hot, 20 mA |
-| powerup_peak, the project's own | 1.5 % | 0.69 % | slow_cold, 0.1 mA |
+| powerup_peak, the project's own | 1.5 % | 0.75 % | slow_cold, 0.1 mA |
 | powerup_settling, the project's own | 1 % | 0.17 % | slow_hot, 20 mA |
 | powerup_inrush, the project's own | 40 mA | 23.1 mA | fast_cold, 20 mA |
 | line_step_error, the project's own | 1.5 % | 0.17 % | slow_hot, 20 mA |
 
-At the project's corner fast_cold_wcs the least phase margin is 59.6 deg. The start-up settles within 88 us at the three start-up corners, and the block is 147,010 um2.
+The start-up and power-up peaks read 0.93 % and 0.69 % in the sign-off run of commit 94b8a46, before the transient benches took 1 fF a node and Gear's method. The start-up bench of commit 31ee382 reads the same 0.997 % as today's on run C's extracted netlist.
+
+At the project's corner fast_cold_wcs the least phase margin is 59.6 deg. The start-up settles within 90 us at the three start-up corners, and the block is 147,010 um2.
 
 PSRR at 10 kHz is met at 3.6 V and missed at every corner at 1.5 V, where the pass device has only 300 mV across it. The held gate diode raised it at slow_hot from -28.9 to -41.4 dB, and the amplifier's own VIN ripple now sets what is left. The PSRR attempt reports in `doc/reports` record the four attempts. `signoff/pending` lists this row and every part of the specification that is not built yet.
 

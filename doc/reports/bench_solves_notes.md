@@ -1,0 +1,65 @@
+# Bench solves over extractions: notes
+
+These notes go with the generated table in the bench solves report. They say why the benches solve by a fixed sequence, what the solve study and three fresh sign-off runs found, and what the sequence cannot do.
+
+## Why a sequence
+
+Magic names the pieces of the extracted nets differently on every run. Two of our extractions of one layout differ in about 1,600 of their 6,995 lines, with the same values, and the solve depends on the names and also on the order of the elements. In 703 of the 768 runs of the sequence in the solve study, the direct Newton iteration from the nodeset failed and ngspice went on to dynamic gmin stepping, and at the hard points a small change of the matrix order decides whether gmin and source stepping succeed. Where they fail, ngspice runs a 10 us transient and hands its last step on as the operating point, which the operating-point check refuses.
+
+We ran the 13 hard points of the design review with the benches of commit 31ee382 on four extractions of one layout and four net orders of one of them (25 December 2026, 8 cores), and two of the 104 runs failed. Extraction 2 failed psrr at fast_cold, 3.6 V, 20 mA, and the first extraction with its elements shuffled by a fixed seed failed the loop at fast_cold, 3.6 V, 20 mA. The same order reversed, or with every piece renamed, passed. Both decks solved with a dynamic gmin factor of 2, 3 or 30 in place of 10, and the psrr deck also with reltol 1e-3 or a transient operating point of 1 or 2 ms. A gmin of 1e-10 did not solve the psrr deck, and a gshunt of 1e-12 or 1e-13 on every node solved neither. So the failures are marginal, and any fixed option set trades them for others. The sequence instead tries the deck's own options first and, only where the check refuses the result, reltol 1e-3 and then a transient operating point of 2 ms alone.
+
+| Fallback tried on the failing psrr deck | Result | Run (s) |
+|---|---|---|
+| reltol 1e-3 | -57.9056 dB, no current in Cout | 3.2 |
+| transient operating point, 1 ms in 100 ns steps | -57.9062 dB, 0.21 uA out of Cout | 68.9 |
+| transient operating point, 1 ms in 1 us steps | -57.9057 dB, 0.52 uA into Cout | 10.2 |
+| transient operating point, 2 ms in 1 us steps | -57.9057 dB, 0.46 uA into Cout | 13.9 |
+| transient operating point, 2 ms in 5 or 10 us steps | the transient stopped on a time step too small | 9 |
+| gmin 1e-10 | fell back to ngspice's transient, VOUT 0.21 V | 14.8 |
+
+The extractions that converged at once read -57.9057 dB there. We chose 1 us steps, because they read the same figure as 100 ns steps in a seventh of the time, and 2 ms, twice the length at which the runs had settled. Longer steps are not an option, because a transient that stops on its time step makes ngspice abort the analysis.
+
+The 0.2 to 0.5 uA that the check reads in Cout after a transient operating point is not a node still settling. A 4 ms transient of the same deck from zero, with 1 fF a node and Gear's method as in the start-up benches, held VOUT, the four labelled nets and the 23 named inner nets of the core within their printed five digits from 2 to 3.9 ms. It is the integration's own noise, 100 nF times a few microvolts of Newton tolerance over a 1 us step, and it lies under the check's 1 uA by a factor of 2 to 5. A fallback to the transient operating point is therefore the least sure step of the sequence.
+
+## What the solve study found
+
+The generated report holds the study's run with the benches of commit 7afaa1d on the three extractions and three net orders in which we had found the two failures. Today's options failed 6 of 864 solves at 3.6 V, in psrr at fast_cold, 20 mA and the loop at fast_cold_wcs, 0.5 mA on extraction 2, and in line_load at fast_cold_wcs and both loop solves at fast_cold, 20 mA on the shuffled order. Without the nodeset and with ngspice's reltol, 4 solves failed, at other points. The sequence failed none. Each of its 6 fallbacks was solved by the second step, after one refused transient of ngspice's, and read the figure of the extraction that converged at once within 0.001 in its unit: -57.9056 against -57.9055 dB, 65.19553 deg on both, 64.88231 against 64.88143 deg, 0.10245 % on both. No solve reached the transient operating point, and none at 1.5 V needed a fallback. The study ran at the lowest priority beside the three CI runs below for its first 37 minutes, so the greatest run times of its report are not the benches' own.
+
+A first run of `make solve-study` at commit 7e68de2, on three new extractions and with step 2 not yet held back for converged states, ran 1,632 decks in 27 minutes on 8 workers with the machine to itself:
+
+| Option set | VIN (V) | Solves | At once | After a fallback | Failed |
+|---|---|---|---|---|---|
+| today | 3.6 | 864 | 864 | 0 | 0 |
+| none | 3.6 | 864 | 856 | 0 | 8 |
+| sequence | 3.6 | 864 | 864 | 0 | 0 |
+| sequence | 1.5 | 624 | 624 | 0 | 0 |
+
+Without the nodeset and with ngspice's reltol, the loop failed both of its solves at sf_cold, 3.6 V, 0.5 mA on two extractions, at slow_cold, 3.6 V, 8 mA on the reversed net order and at fast_cold_wcs, 3.6 V, 0.5 mA on the shuffled one. Today's options failed nowhere in that set, which shows how rare and how dependent on the extraction the failures are. Its runs took a median of 4.3 s for dropout, 13.5 s for line_load, 8.2 s for the loop, 3.1 s for psrr and 7.0 s for quiescent, and at most 47.6 s, on one ngspice thread each.
+
+No point of either run settled so slowly that it failed the check after a transient operating point, so we found no slow node of the block.
+
+## The transient step on a block out of regulation
+
+In the sequence as first built, every result that failed the check went on to the transient operating point. Three `.ci/run` runs of commit 1f89ea4 on clean clones then all ended SIGNOFF FAIL on the fault pass_quarter_width. With a quarter of the pass device the block cannot regulate at 1.5 V, its dropout solve converged to that state, and the transient from zero stopped on a time step too small at six of eight corners. ngspice then aborted the analysis, so those runs gave no value instead of the failing dropout of 1,500 mV. Taking the transient after ngspice's chain instead (`optran 1 1 1`) read the fault's failing figure, but on the psrr deck of extraction 2 it left 27 uA flowing into Cout after 2 ms, because that transient starts where source stepping gave up. So the sequence now takes the transient operating point alone, and only where the second step left current in Cout, which is the mark of a solve that did not converge. A converged state out of regulation keeps its failing figures. On the fault's extraction the dropout bench now reads 1,500 mV at typical, slow_hot and fast_cold without a transient.
+
+In those three runs the design's benches solved 464 times each. Two runs needed no fallback. In the third, one of the four sweeps of line_load at typical, mismatch sample 22, failed its first step, and the second step solved it without a transient and read 0.1436%.
+
+## Three fresh sign-off runs
+
+We ran `.ci/run` three times on 25 December 2026, each on a clean clone of commit 7afaa1d with an empty HOME and its own cores, all three at once, so every run extracted the layout anew.
+
+| Run | Cores | Verdict | CI (min:s) | Sign-off (min:s) | Solves | Needed a fallback | Failed | Transient notes |
+|---|---|---|---|---|---|---|---|---|
+| A | 2 | SIGNOFF OPEN | 33:52 | 32:28 | 464 | 1, line_load at typical, mismatch sample 22 | 0 | 1, that run |
+| B | 3 | SIGNOFF OPEN | 26:56 | 25:41 | 464 | 1, line_load at fast_cold_wcs | 0 | 1, that run |
+| C | 3 | SIGNOFF OPEN | 27:03 | 25:49 | 464 | 0 | 0 | 0 |
+
+Each run passed the lock, rebuilt, DRC, LVS, extraction and all six faults, and its spec is open only on psrr_10k, node_wiring and model_tracking, the rows in `signoff/pending`. In both fallbacks the first step fell back to ngspice's transient, which the check refused, and the second step solved the sweep by Newton's method. The sign-off noted each as an operating point that converged only by ngspice's transient fallback, so runs A and B do not meet the aim of no such note. `studies/signoff_spread.py` compared the three runs' values.csv row by row. The greatest spread of any figure is 0.0154 deg, in the phase margin at fast_cold_wcs, 3.6 V, 20 mA. The start-up time spreads by 0.0080 us, the power-up inrush by 0.0078 mA, the start-up inrush by 0.0037 mA and the amplifier gain by 0.0026 dB, and every other row by less than 0.001 in its unit.
+
+## What the sequence does not do
+
+- A solve that converges to a second DC state keeps it at every step and reads a failing number, as the toy with two DC states shows for psrr and line_load. The restart bench looks for such states from VOUT = 0.47 V.
+- A first step that fails still runs ngspice's own transient, because with the transient switched off ngspice aborts the analysis with an error, and that voids the run. Its log then holds "Transient op finished", and the sign-off notes that the operating point converged only by ngspice's transient fallback, even where a later step solved it by Newton's method. The note is therefore a sign that the first step failed, and the bench's `solve_fallbacks` says whether a later step passed.
+- In every failing first step that we have seen, on extraction 2, on the shuffled net order and in the two line_load sweeps of runs A and B, ngspice names a piece of `sink_low` as a singular node during gmin stepping, among the internal noise nodes of some transistors. `sink_low` lies between the second stage's sink and its cascode. A DC path of its own there may make the first step converge more often, which is a design change that we have not tried.
+- The restart bench has one solve and no fallback by design, and the study does not run it. The transient benches are not in the study either. Their solves at the start run through the sequence in every sign-off run, and CI prints the counts.
+- A transient operating point costs 10 to 15 s on the extracted block and a second step 3 to 10 s, so a run that needs a fallback takes about twice as long.
