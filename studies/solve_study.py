@@ -4,7 +4,6 @@ import argparse
 import hashlib
 import os
 import random
-import re
 import sys
 import time
 import tomllib
@@ -14,6 +13,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from urban_sizer import limits, sim
+from urban_sizer.bench import deck as bench_deck
 from urban_sizer.limits import Corner
 
 BENCHES = Path("benches")
@@ -22,7 +22,6 @@ CONFIGURATION = Path("signoff/ldo.toml")
 FOLDER = Path("build/solve_study")
 HIGH_LINE, LOW_LINE = 3.6, 1.5
 LOOP_LOADS = ["0.1m", "0.5m", "2m", "8m", "20m"]
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 SEQUENCE_END = "set solve_last = 2\n"
 FIRST_RELTOL = "reltol=1e-4"
 SETS = ["today", "none", "sequence"]
@@ -39,21 +38,6 @@ def corners() -> list[Corner]:
     entries += tomllib.loads(CONFIGURATION.read_text()).get("corner", [])
     return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                    entry.get("res", "typ"), entry.get("cap", "typ")) for entry in entries]
-
-
-def inline(path: Path) -> list[str]:
-    """The bench with its includes written out, so that the option sets can edit them."""
-    lines = []
-    for line in path.read_text().splitlines():
-        match = INCLUDE.match(line.strip())
-        if match:
-            included = path.parent / match.group(1)
-            if not included.is_file():
-                raise StudyError(f"{path}: the bench includes {match.group(1)}, which is missing")
-            lines += inline(included)
-        else:
-            lines.append(line)
-    return lines
 
 
 def option_set(text: str, name: str) -> str:
@@ -74,17 +58,9 @@ def option_set(text: str, name: str) -> str:
     return "\n".join(lines).replace(FIRST_RELTOL, "reltol=1e-3") + "\n"
 
 
-def deck(bench: str, netlist: Path, corner: Corner, params: dict, name: str) -> str:
-    title, *body = inline(BENCHES / f"{bench}.sp")
-    values = {"vdd": corner.vdd, **params}
-    header = [
-        title,
-        sim.corner_libraries(corner.process, corner.res, corner.cap),
-        f".include {netlist.resolve()}",
-        f".temp {corner.temp:g}",
-        *(f".param {key}={value}" for key, value in values.items()),
-    ]
-    return option_set("\n".join(header + body) + "\n", name)
+def deck(bench_name: str, netlist: Path, corner: Corner, params: dict, name: str) -> str:
+    """The bench with its includes written out, so that the option sets can edit them."""
+    return option_set(bench_deck(BENCHES / f"{bench_name}.sp", netlist, corner, params, inline=True), name)
 
 
 def element_lines(netlist: Path) -> tuple[list[str], int, int]:
@@ -264,7 +240,7 @@ def main() -> int:
                                          "supply": supply, "params": params,
                                          "name": f"solve_study/{name_of_netlist}/{name}/{bench}_{corner.name}_{tag}",
                                          "deck": deck(bench, netlist, corner, params, name)})
-    except (StudyError, limits.LimitsError, KeyError, ValueError) as error:
+    except (StudyError, sim.SimulationError, limits.LimitsError, KeyError, ValueError) as error:
         print(f"solve_study: {error}", file=sys.stderr)
         return 1
 

@@ -15,6 +15,11 @@ LATCH = CASES / "toy_latch.spice"
 COUNTS = ["solves", "solve_fallbacks", "solve_failures"]
 
 
+def transient_starts(name: str) -> int:
+    """How often ngspice started a transient operating point in a run of tests/test_solve.py."""
+    return (sim.RUNS / name / TYPICAL.name / "run.out").read_text().count("Transient op started")
+
+
 def held_bias() -> float:
     """The latch toy's bias node in its set state, where 1 uA times its sigmoid flows in 1 MOhm."""
     return brentq(lambda s: s - 1 / (1 + math.exp(-(s - 0.5) / 0.05)), 0.9, 1.1)
@@ -48,6 +53,7 @@ def test_an_analysis_that_converges_to_the_second_state_fails_every_step():
     assert figures["op_fault"] == 1
     assert figures["psrr_10k_db"] == 0
     assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (1, 1, 1)
+    assert transient_starts("solve/psrr_latch") == 0
 
 
 def test_a_sweep_that_converges_to_the_second_state_fails_every_step():
@@ -87,6 +93,19 @@ def test_a_block_with_no_dc_state_fails_every_step_of_every_solve(deck, params, 
                         ["op_fault", *COUNTS], params=params)
     assert figures["op_fault"] == 1
     assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (solves, solves, solves)
+
+
+@pytest.mark.parametrize("toy, iload, starts", [("toy_runaway.spice", "0.1m", 3),
+                                                ("toy_no_operating_point.spice", "20m", 2)])
+def test_the_transient_step_follows_only_a_solve_that_left_current_in_cout(toy, iload, starts):
+    """The runaway toy has no DC solution, so ngspice's short transient after steps 0 and 1 ends with VOUT
+    still charging and step 2 runs its own. The other toy's 5 mA into a 20 mA load that folds back holds
+    VOUT at 50 mV, where the short transient settles with no current in Cout, a DC state that step 2 skips."""
+    name = f"solve/transient_step_{Path(toy).stem}"
+    figures = bench.run(name, "psrr", CASES / toy, TYPICAL, ["op_fault", *COUNTS], params={"iload": iload})
+    assert figures["op_fault"] == 1
+    assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (1, 1, 1)
+    assert transient_starts(name) == starts
 
 
 def test_a_missing_sequence_include_fails():

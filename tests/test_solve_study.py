@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from urban_sizer import bench, sim
 from urban_sizer.limits import Corner
 
 RUNNER = Path("studies/solve_study.py")
@@ -64,11 +65,16 @@ def test_an_unknown_set_fails():
         study.option_set("deck\nset solve_last = 2\n", "loose")
 
 
+def test_the_includes_are_written_out_in_place(tmp_path):
+    (tmp_path / "outer.inc").write_text("* outer\n.include inner.inc\nouter line\n")
+    (tmp_path / "inner.inc").write_text("inner line\n")
+    lines = bench.resolve_includes(["title", ".include outer.inc", "last"], tmp_path, inline=True)
+    assert lines == ["title", "* outer", "inner line", "outer line", "last"]
+
+
 def test_a_missing_include_fails(tmp_path):
-    bench = tmp_path / "bench.sp"
-    bench.write_text("title\n.include nowhere.inc\n.end\n")
-    with pytest.raises(study.StudyError, match="nowhere.inc"):
-        study.inline(bench)
+    with pytest.raises(sim.SimulationError, match="nowhere.inc"):
+        bench.resolve_includes(["title", ".include nowhere.inc"], tmp_path, inline=True)
 
 
 NETLIST = """* toy extraction

@@ -10,8 +10,9 @@ BENCHES = Path("benches")
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
 
 
-def resolve_includes(lines: list[str], folder: Path) -> list[str]:
-    """Relative includes are read beside the bench, as ngspice and the sign-off read them."""
+def resolve_includes(lines: list[str], folder: Path, inline: bool = False) -> list[str]:
+    """Relative includes are read beside the bench, as ngspice and the sign-off read them. Inline writes
+    each included file out in place, as the sign-off's decks do."""
     resolved = []
     for line in lines:
         match = INCLUDE.match(line.strip())
@@ -21,18 +22,22 @@ def resolve_includes(lines: list[str], folder: Path) -> list[str]:
                 path = (folder / path).resolve()
             if not path.is_file():
                 raise sim.SimulationError(f"{folder}: the bench includes {match.group(2)}, which is missing")
+            if inline:
+                resolved += resolve_includes(path.read_text().splitlines(), path.parent, inline)
+                continue
             line = f"{match.group(1)}{path}"
         resolved.append(line)
     return resolved
 
 
-def deck(bench: Path, netlist: Path, corner: Corner, params: dict | None = None, extra: list[str] | None = None) -> str:
+def deck(bench: Path, netlist: Path, corner: Corner, params: dict | None = None, extra: list[str] | None = None,
+         inline: bool = False) -> str:
     """The bench with the corner's models, temperature and parameters in front, and extra lines before .end."""
     if not bench.is_file():
         raise sim.SimulationError(f"{bench}: no such bench")
     if not netlist.is_file():
         raise sim.SimulationError(f"{netlist}: no such netlist")
-    title, *body = resolve_includes(bench.read_text().splitlines(), bench.parent)
+    title, *body = resolve_includes(bench.read_text().splitlines(), bench.parent, inline)
     values = {"vdd": corner.vdd, **corner.params, **(params or {})}
     header = [
         title,

@@ -79,7 +79,7 @@ Magic names the pieces of the extracted nets differently on every run, so ngspic
 
 The sequence is written once, in `benches/solve_begin.inc` and `benches/solve_end.inc`, which open and close a loop around the bench's own analysis and check. Each bench prints how many solves it made (`solves`), how many needed a fallback (`solve_fallbacks`) and how many failed every step (`solve_failures`), and `.ci/run` prints the totals over the design's bench runs. A solve that fails every step leaves the bench's failing figures. The restart bench keeps its single solve from VOUT = 0.47 V, because a fallback from another start would replace the second DC state that it looks for. The start-up and power-up benches check their start against the disabled or unpowered block instead, with VOUT under 60 mV and under 1 uA into Cout.
 
-A solve that converges to a DC state out of regulation takes no transient operating point, because that state is the block's own, and a transient from zero can stop on its time step there, which aborts the run. Such a solve reads the bench's failing figures, as the quarter-width fault needs. In a DC sweep, ngspice takes the transient operating point only where a point does not converge anyway. `tests/test_solve.py` shows both on a toy with two DC states.
+A solve that converges to a DC state out of regulation takes no transient operating point, because that state is the block's own, and a transient from zero can stop on its time step there, which aborts the run. Such a solve reads the bench's failing figures, as the quarter-width fault needs. In a DC sweep, ngspice takes the transient operating point only where a point does not converge anyway. `tests/test_solve.py` shows both on a toy with two DC states, and shows step 2 running on a toy with no DC solution and held back where ngspice's own transient settles.
 
 `make solve-study`, run after `make layout` and outside CI, extracts the layout three times with `signoff extract`, makes three fixed net orders of the first extraction (elements reversed, elements shuffled with a fixed seed, and every numbered piece of a net renamed), and runs the DC and AC benches on all six at every corner at 3.6 V, the loop at its five loads. It runs them with the first step alone, with the first step without the nodeset and with ngspice's reltol of 1e-3, and with the sequence, and with the sequence at 1.5 V too. `doc/reports/bench_solves.md` counts the solves that converged at once, needed a fallback or failed, with the time of each run. `tests/test_solve_study.py` tests its option sets, net orders and counts.
 
