@@ -3,7 +3,7 @@
 * Step 0 solves with the deck's own options and ngspice's usual chain, step 1 with reltol 1e-3, and
 * step 2 by a 2 ms transient operating point alone. Between the two includes the deck runs its
 * analysis, sets solve_fault with its own operating-point check and solve_unconverged where current
-* flows into Cout, and a faulty result goes on to the next step.
+* flows into Cout. A faulty result goes on to the next step, and to step 2 only while unconverged.
 set solve_step = 0
 while 1
   if $solve_step eq 0
