@@ -1,7 +1,12 @@
 # urban-sizer: size, render, netlist and lay out the regulator, then check it.
-PYTHON ?= python3
 BLOCK ?= ldo
 BUILD := build
+
+# The project's own Python environment. An operating system's Python refuses packages installed
+# beside its own, and signoff's copies of the project carry the environment with them.
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -14,50 +19,56 @@ SIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m urban_sizer.cli
 ldo: install size emit netlist layout check
 
 install:
-	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+	touch $(INSTALLED)
 
-kit:
+# The first target that needs Python installs it; later ones take the environment as it stands.
+$(INSTALLED):
+	$(MAKE) --no-print-directory install
+
+kit: $(INSTALLED)
 	$(SIZER) kit
 
-size:
+size: $(INSTALLED)
 	$(SIZER) size $(BLOCK)
 
-emit:
+emit: $(INSTALLED)
 	$(SIZER) emit $(BLOCK)
 
-netlist:
+netlist: $(INSTALLED)
 	$(SIZER) netlist $(BLOCK)
 
-layout:
+layout: $(INSTALLED)
 	$(SIZER) layout $(BLOCK)
 
-check:
+check: $(INSTALLED)
 	$(SIZER) check $(BLOCK)
 
 # Fresh copies of the committed design point and renders, for the sign-off's rebuilt check.
-rendered:
+rendered: $(INSTALLED)
 	$(SIZER) size $(BLOCK) --out $(BUILD)/rendered/design/$(BLOCK).toml
 	$(SIZER) emit $(BLOCK) --design $(BUILD)/rendered/design/$(BLOCK).toml --out $(BUILD)/rendered
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run signoff/$(BLOCK).toml
 
 # The loop gain by stage on the netlist that the last sign-off run extracted, outside CI.
-loop-stages:
+loop-stages: $(INSTALLED)
 	PYTHONPATH=$(CURDIR) $(PYTHON) studies/loop_stages.py $(BUILD)/signoff/ldo/netlists/ldo.spice \
 		--report doc/reports/loop_stages.md \
 		--source "the extracted netlist of the sign-off run at commit $$(git rev-parse --short HEAD)"
 
 # The pass stage's output conductance on the schematic netlist, over corners and mismatch, outside CI.
-pass-stage:
+pass-stage: $(INSTALLED)
 	PYTHONPATH=$(CURDIR) $(PYTHON) studies/pass_stage.py $(BUILD)/ldo.spice --report doc/reports/pass_stage.md \
 		--source "the schematic netlist at commit $$(git rev-parse --short HEAD)"
 
 # The benches' solves over three fresh extractions of the built layout and three net orders of one, outside CI.
-solve-study:
+solve-study: $(INSTALLED)
 	mkdir -p $(BUILD)/solve_study
 	pids=""; for run in 1 2 3; do \
 		signoff extract signoff/ldo.toml --to $(BUILD)/solve_study/extract_$$run --out $(BUILD)/solve_study/signoff_$$run \

@@ -38,11 +38,12 @@ set num_threads=1
 
 .control
 let error_v = abs(v(vout) - 1.2)
-let points = length(error_v)
-let last = points - 1
+let last = length(error_v) - 1
 
-* the run ends 50 us after the edge
-let line_step_error_pct = 100 * error_v[last] / 1.2
+* The run ends 50 us after the edge, and the error is the largest of its last 10 us, so that an output
+* ringing through the band cannot pass on one instant.
+let window = time ge (time[last] - 10u)
+let line_step_error_pct = 100 * vecmax(error_v * window) / 1.2
 let line_step_dip_pct = 100 * vecmax(error_v * (time ge 5u)) / 1.2
 
 let op_fault = $solve_failures gt 0

@@ -250,6 +250,73 @@ def test_line_step_that_ends_out_of_regulation_fails(tmp_path, case, old, new, e
     assert figures["line_step_error_pct"] > 1.5
 
 
+def test_line_step_reads_the_largest_error_of_its_last_10_us():
+    """The toy's 24 mV sine crosses 1.2 V at the end of the run, so one instant there reads none of it."""
+    extra = ["let instant_error_pct = 100 * error_v[last] / 1.2", "print instant_error_pct"]
+    figures = bench.run("benches/line_step_ringing", "line_step", CASES / "toy_line_ringing.spice", TYPICAL,
+                        ["line_step_error_pct", "instant_error_pct"], params={"iload": "0.1m", "vdd": 3.6},
+                        extra=extra)
+    assert figures["op_fault"] == 0
+    assert figures["instant_error_pct"] < 0.01
+    assert figures["line_step_error_pct"] == pytest.approx(100 * 0.024 / 1.2, abs=0.01)
+    assert figures["line_step_error_pct"] > 1.5
+
+
+def disabled_toy(tmp_path, leak: str) -> Path:
+    netlist = tmp_path / f"leak_{leak}.spice"
+    netlist.write_text((CASES / "toy_disabled.spice").read_text().replace("Rleak VIN VOUT 1meg", f"Rleak VIN VOUT {leak}"))
+    return netlist
+
+
+def test_disabled_toy_that_stays_off():
+    figures = bench.run("benches/disabled", "disabled", CASES / "toy_disabled.spice", TYPICAL,
+                        ["vout_mv", "vin_current_ua"], params={"iload": "0.1m"})
+    # 1 MOhm into the 0.1 mA load, which folds back to 2 kOhm below 0.2 V, beside 75 kOhm to ground.
+    assert figures["op_fault"] == 0
+    assert figures["vout_mv"] == pytest.approx(1000 * 3.3 * 2e3 / 1.002e6, rel=1e-3)
+    assert figures["vin_current_ua"] == pytest.approx(1e6 * (3.3 / 75e3 + 3.3 / 1.002e6), rel=1e-3)
+
+
+@pytest.mark.parametrize("leak, vout_mv, passes", [("120k", 1000 * 3.3 * 2 / 122, True),
+                                                   ("100k", 1000 * 3.3 * 2 / 102, False)])
+def test_disabled_toy_that_leaks_up_on_either_side_of_the_bar(tmp_path, leak, vout_mv, passes):
+    figures = bench.run(f"benches/disabled_{leak}", "disabled", disabled_toy(tmp_path, leak), TYPICAL,
+                        ["vout_mv"], params={"iload": "0.1m"})
+    assert figures["op_fault"] == 0
+    assert figures["vout_mv"] == pytest.approx(vout_mv, rel=1e-3)
+    assert (figures["vout_mv"] < 60) == passes
+
+
+def test_disabled_reads_the_output_of_a_toy_that_ignores_en():
+    figures = bench.run("benches/disabled_on", "disabled", CASES / "toy_regulator.spice", TYPICAL,
+                        ["vout_mv"], params={"iload": "20m"})
+    assert figures["op_fault"] == 0
+    assert figures["vout_mv"] == pytest.approx(1200 - 20e-3 / 1000 * 1000, abs=0.01)
+
+
+def test_disabled_without_a_dc_state_reads_failing_numbers():
+    figures = bench.run("benches/disabled_no_state", "disabled", CASES / "toy_runaway.spice", TYPICAL,
+                        ["vout_mv", "vin_current_ua"], params={"iload": "0.1m"})
+    assert figures["op_fault"] == 1
+    assert figures["vout_mv"] == 1200
+    assert figures["vin_current_ua"] == 1000
+
+
+def test_disabled_toy_that_drives_its_output_with_en_low():
+    figures = bench.run("benches/disabled_driven", "disabled", CASES / "toy_no_operating_point.spice", TYPICAL,
+                        ["vout_mv", "vin_current_ua"], params={"iload": "0.1m"})
+    # 5 mA less the 0.1 mA load above 0.2 V, into the benches' 1 TOhm shunt.
+    assert figures["op_fault"] == 0
+    assert figures["vout_mv"] == pytest.approx(1000 * 4.9e-3 * 1e12, rel=1e-3)
+    assert figures["vin_current_ua"] == pytest.approx(5000, rel=1e-3)
+
+
+def test_disabled_fails_without_a_netlist():
+    with pytest.raises(sim.SimulationError):
+        bench.run("benches/missing_disabled", "disabled", CASES / "nothing.spice", TYPICAL, ["vout_mv"],
+                  params={"iload": "0.1m"})
+
+
 FAILING = {
     "startup": {"peak_error_pct": 100, "settle_error_pct": 100, "inrush_ma": 1000},
     "powerup": {"peak_error_pct": 100, "settle_error_pct": 100, "inrush_ma": 1000},

@@ -34,13 +34,14 @@ def test_restart_reads_the_second_dc_state():
     figures = bench.run("solve/restart_latch", "restart", LATCH, TYPICAL,
                         ["vout_error_pct", "op_fault", *COUNTS], params={"iload": "0.1m"})
     assert figures["vout_error_pct"] == 100
-    assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (1, 0, 1)
+    assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (1, 1, 1)
+    assert transient_starts("solve/restart_latch") == 0
 
 
 def test_a_transient_operating_point_would_hide_the_second_state():
     text = bench.deck(Path("benches/restart.sp"), LATCH, TYPICAL, {"iload": "0.1m"})
-    assert text.count("\nop\n") == 1
-    figures = sim.run("solve/restart_latch_transient", text.replace("\nop\n", "\noptran 0 0 0 1u 2m 0\nop\n"),
+    assert text.count("\n  op\n") == 1
+    figures = sim.run("solve/restart_latch_transient", text.replace("\n  op\n", "\n  optran 0 0 0 1u 2m 0\n  op\n"),
                       ["vout_error_pct", "op_fault"])
     assert figures["op_fault"] == 0
     assert figures["vout_error_pct"] == pytest.approx(100 * abs(latch_vout(3.3, 0.1e-3) - 1.2) / 1.2, abs=1e-3)
@@ -73,6 +74,7 @@ def test_a_sweep_that_converges_to_the_second_state_fails_every_step():
     ("load_step", "toy_regulator.spice", {}, 1),
     ("line_step", "toy_regulator.spice", {"iload": "20m", "vdd": 3.6}, 1),
     ("restart", "toy_regulator.spice", {"iload": "0.1m"}, 1),
+    ("disabled", "toy_disabled.spice", {"iload": "0.1m"}, 1),
     ("startup", "toy_startup.spice", {"iload": "0.1m"}, 1),
     ("powerup", "toy_startup.spice", {"iload": "0.1m"}, 1),
 ])

@@ -4,14 +4,16 @@ urban-sizer sizes a 1.2 V low-dropout regulator for IHP SG13G2 from equations, r
 
 ## Set-up
 
-On a machine with the EDA tools and the IHP SG13G2 kit under `$PDK_ROOT` (ngspice 45, xschem, Magic, Netgen, KLayout), two commands do everything:
+On a machine with the EDA tools and the IHP SG13G2 kit under `$PDK_ROOT` (ngspice 45, xschem, Magic, Netgen, KLayout) and a `python3` of 3.11 or later, two commands do everything:
 
 ```
 make ldo     # install the package, size, render, netlist, lay out and quick-check the regulator
 make test    # the unit tests
 ```
 
-`make ldo` runs these steps, which can also be run alone:
+The package and its test extras go into the project's own virtual environment, `.venv`, which every make target, the sign-off's parasitics bench and `.ci/run` use. So an operating system's Python, which refuses `pip install` beside its own packages, serves as well as pyenv or conda. The first target that needs Python makes the environment, and `make install` brings it up to date. On Debian and Ubuntu the environment needs the venv package of the Python in use (`python3.13-venv` for Python 3.13), which `.ci/run` installs where it is missing.
+
+`make ldo` runs these steps, which can also be run alone as `make STEP` or `.venv/bin/urban-sizer STEP ldo`:
 
 | Step | Command | Writes |
 |---|---|---|
@@ -41,9 +43,10 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs on the 
 | psrr | psrr_10k_db, psrr_100k_db | VOUT ripple over VIN ripple at 20 mA |
 | load_step | undershoot_mv, fom_ns | VOUT for a 0.1 to 20 mA step with a 10 us edge |
 | restart | vout_error_pct | a DC solve started from VOUT = 0.47 V at 0.1 and 20 mA, for the project's own row dc_restart |
+| disabled | vout_mv, vin_current_ua | the DC state with EN low at both ends of VIN and both loads, for the project's own row disabled_vout and its stretch row disabled_vin_current |
 | startup | peak_error_pct, settle_error_pct, settle_time_us, inrush_ma | EN steps at 1 us with VIN at the supply, for the project's own start-up rows |
 | powerup | peak_error_pct, settle_error_pct, settle_time_us, inrush_ma | VIN rises from 0 V to the supply in 10 us with EN high, for the project's own power-up rows |
-| line_step | line_step_error_pct, line_step_dip_pct | VIN falls from 3.6 to 1.5 V in 10 us, and VOUT is read 50 us later, for the project's own row line_step_error |
+| line_step | line_step_error_pct, line_step_dip_pct | VIN falls from 3.6 to 1.5 V in 10 us, and the largest VOUT error over the last 10 us of the 50 us after is read, for the project's own row line_step_error |
 | parasitics | worst_wiring_ff, vin_side_error_pct, vout_side_error_pct | `urban-sizer parasitics` on the extracted netlist: the wiring capacitance of each high-impedance amplifier node, and the pass array's series resistance on each side from an operating point at 20 mA, for the project's own rows node_wiring, pass_vin_side and pass_vout_side |
 
 Every load folds back below 0.2 V, so a starved pass device gives a failing number and not a voided run. The tests in `tests/test_benches.py` run each bench on a toy regulator whose figures follow from a hand calculation, and `tests/test_review.py` runs the design review's headroom and starved-pass cases on the schematic netlist.
@@ -64,6 +67,7 @@ When gmin and source stepping both fail, ngspice falls back to a short transient
 | load_step | undershoot_mv = 1200, iq_ua = 1000, and fom_ns from those |
 | startup, powerup | peak_error_pct = settle_error_pct = 100, settle_time_us = the whole 249 us, inrush_ma = 1000 |
 | line_step | both figures 100 |
+| disabled | vout_mv = 1200 and vin_current_ua = 1000, where no DC state is found |
 
 The benches start the DC solve from the regulated point with a nodeset, and the restart bench starts it from VOUT = 0.47 V instead. `tests/test_operating_point.py` tests the check alone and feeds every bench toy circuits that cannot regulate.
 
@@ -77,7 +81,7 @@ Magic names the pieces of the extracted nets differently on every run, so ngspic
 | 1 | the same with reltol 1e-3 |
 | 2 | a transient operating point alone, 2 ms in steps of 1 us, with reltol 1e-4, only where step 1 did not converge and left current in Cout |
 
-The sequence is written once, in `benches/solve_begin.inc` and `benches/solve_end.inc`, which open and close a loop around the bench's own analysis and check. Each bench prints how many solves it made (`solves`), how many needed a fallback (`solve_fallbacks`) and how many failed every step (`solve_failures`), and `.ci/run` prints the totals over the design's bench runs. A solve that fails every step leaves the bench's failing figures. The restart bench keeps its single solve from VOUT = 0.47 V, because a fallback from another start would replace the second DC state that it looks for. The start-up and power-up benches check their start against the disabled or unpowered block instead, with VOUT under 60 mV and under 1 uA into Cout.
+The sequence is written once, in `benches/solve_begin.inc` and `benches/solve_end.inc`, which open and close a loop around the bench's own analysis and check. Each bench prints how many solves it made (`solves`), how many needed a fallback (`solve_fallbacks`) and how many failed every step (`solve_failures`), and `.ci/run` prints the totals over the design's bench runs. A solve that fails every step leaves the bench's failing figures. The restart bench takes steps 0 and 1 only, which both start from its nodeset at VOUT = 0.47 V, because the transient step settles where the block starts up and would hide the second DC state that it looks for. The disabled bench counts only an unconverged solve as faulty, since a block that holds VOUT up with EN low is in a state of its own, which its figure judges. The start-up and power-up benches check their start against the disabled or unpowered block instead, with VOUT under 60 mV and under 1 uA into Cout.
 
 A solve that converges to a DC state out of regulation takes no transient operating point, because that state is the block's own, and a transient from zero can stop on its time step there, which aborts the run. Such a solve reads the bench's failing figures, as the quarter-width fault needs. In a DC sweep, ngspice takes the transient operating point only where a point does not converge anyway. `tests/test_solve.py` shows both on a toy with two DC states, and shows step 2 running on a toy with no DC solution and held back where ngspice's own transient settles.
 
