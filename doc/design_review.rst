@@ -272,7 +272,8 @@ Fourth review of the plan
 The fourth review ran the regulator's sign-off twice on fresh clones of commit 31ee382, both ending
 SIGNOFF FAIL on a DC solve that fell back to ngspice's transient operating point, and read the
 changed PSRR plan against the measured stage table. The table lists the findings on the benches'
-solves, which we have worked on. Findings 22 to 27 come with the PSRR work.
+solves and the set-up, which we have worked on. Findings 22 to 24, 26 and 27 come with the PSRR
+work.
 
 .. list-table::
    :header-rows: 1
@@ -306,10 +307,23 @@ solves, which we have worked on. Findings 22 to 27 come with the PSRR work.
      - A fallback from another start can replace a second DC state that the restart bench looks
        for, so dc_restart could not fail.
      - major
-     - The restart bench keeps its single solve from VOUT = 0.47 V, and each other bench checks its
-       result against its own target. ngspice's own short transient after a failed solve leaves
-       current in Cout, which the check refuses.
+     - The restart bench takes steps 0 and 1 of the sequence, which both start from VOUT = 0.47 V,
+       and never the transient step, and each other bench checks its result against its own target.
+       ngspice's own short transient after a failed solve leaves current in Cout, which the check
+       refuses. A single solve, as first built, failed on one fresh extraction in the project's CI
+       run of commit fae9e6b, at fast_cold, 3.6 V, 20 mA, where the second step converged from the
+       same start.
      - ``tests/test_solve.py`` feeds the restart bench a toy with two DC states, which reads 100%,
        and shows that the same toy regulates after a transient operating point. A DC sweep takes the
        transient operating point only where a point does not converge, so the line and load bench on
        the same toy fails every step and reads 100% too.
+   * - 25
+     - On a machine whose ``python3`` is the operating system's own, ``pip install`` is refused
+       with "externally-managed-environment", so the README's two commands did not set up a fresh
+       machine.
+     - minor
+     - ``make`` installs the package and its test extras into the project's own virtual
+       environment, ``.venv``, which every make target, the parasitics bench and ``.ci/run`` use.
+       ``.ci/run`` installs the operating system's venv package where Python lacks ensurepip.
+     - ``.ci/run`` on a clean clone with Debian's Python 3.13 first on PATH and an empty HOME, and
+       on one with pyenv's Python 3.11; the README's Packages section names both.

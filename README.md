@@ -118,7 +118,7 @@ The rest of the block stands in rows to the right of a strip of Metal4 columns, 
 
 ## Status
 
-The regulator is laid out as a compact block and extracted, with a 16,000 um pass device whose gate diode a cascode holds at the pass device's VSD (the held gate diode note in `doc/reports`). Three sign-off runs of commit 7afaa1d on clean clones, on 25 December 2026, each ended SIGNOFF OPEN. They passed DRC, LVS, extraction and all six planted faults, and their spec rows are met except those listed in `signoff/pending`. No figure differs between the three by more than 0.0154 in its unit, and two solves of 1,392 needed a fallback (the bench solves notes in `doc/reports`). The table gives run C, which needed none.
+The regulator is laid out as a compact block and extracted, with a 16,000 um pass device whose gate diode a cascode holds at the pass device's VSD (the held gate diode note in `doc/reports`). Two `.ci/run` runs of commit 4f2f6ac on clean clones, on 25 December 2026, one with Debian's Python 3.13 and one with pyenv's Python 3.11, each ended SIGNOFF OPEN. They passed DRC, LVS, extraction and all six planted faults, and their spec rows are met except those listed in `signoff/pending`. Three solves of their 992 needed a fallback and none failed. The table gives the run on Debian's Python, which needed none. Three earlier runs of commit 7afaa1d read every figure of the older rows within 0.0154 in its unit (the bench solves notes in `doc/reports`).
 
 | Row | Limit | Worst after extraction | Where |
 |---|---|---|---|
@@ -139,17 +139,18 @@ The regulator is laid out as a compact block and extracted, with a 16,000 um pas
 | powerup_peak, the project's own | 1.5 % | 0.75 % | slow_cold, 0.1 mA |
 | powerup_settling, the project's own | 1 % | 0.17 % | slow_hot, 20 mA |
 | powerup_inrush, the project's own | 40 mA | 23.1 mA | fast_cold, 20 mA |
-| line_step_error, the project's own | 1.5 % | 0.17 % | slow_hot, 20 mA |
+| line_step_error, the project's own | 1.5 % | 0.175 % | slow_hot, 20 mA |
+| disabled_vout, the project's own | 60 mV | 3.16 mV | fast_hot, 3.6 V, 0.1 mA |
 
 The start-up and power-up peaks read 0.93 % and 0.69 % in the sign-off run of commit 94b8a46, before the transient benches took 1 fF a node and Gear's method. The start-up bench of commit 31ee382 reads the same 0.997 % as today's on run C's extracted netlist.
 
-At the project's corner fast_cold_wcs the least phase margin is 59.6 deg. The start-up settles within 90 us at the three start-up corners, and the block is 147,010 um2.
+With EN low the block draws at most 1.60 uA from VIN, at fast_hot, 3.6 V, the load's share included. At the project's corner fast_cold_wcs the least phase margin is 59.6 deg. The start-up settles within 90 us at the three start-up corners, and the block is 147,010 um2.
 
 PSRR at 10 kHz is met at 3.6 V and missed at every corner at 1.5 V, where the pass device has only 300 mV across it. The held gate diode raised it at slow_hot from -28.9 to -41.4 dB, and the amplifier's own VIN ripple now sets what is left. The PSRR attempt reports in `doc/reports` record the four attempts. `signoff/pending` lists this row and every part of the specification that is not built yet.
 
 ## Packages
 
-The package runs on Python 3.11 with numpy, scipy, spicelib and jinja2, all served by PyPI.
+The package runs on Python 3.11 or later with numpy, scipy, spicelib and jinja2, all served by PyPI. CI has run it on Python 3.11 and 3.13.
 
 ## Folders
 

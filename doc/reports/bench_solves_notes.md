@@ -56,10 +56,16 @@ We ran `.ci/run` three times on 25 December 2026, each on a clean clone of commi
 
 Each run passed the lock, rebuilt, DRC, LVS, extraction and all six faults, and its spec is open only on psrr_10k, node_wiring and model_tracking, the rows in `signoff/pending`. In both fallbacks the first step fell back to ngspice's transient, which the check refused, and the second step solved the sweep by Newton's method. The sign-off noted each as an operating point that converged only by ngspice's transient fallback, so runs A and B do not meet the aim of no such note. `studies/signoff_spread.py` compared the three runs' values.csv row by row. The greatest spread of any figure is 0.0154 deg, in the phase margin at fast_cold_wcs, 3.6 V, 20 mA. The start-up time spreads by 0.0080 us, the power-up inrush by 0.0078 mA, the start-up inrush by 0.0037 mA and the amplifier gain by 0.0026 dB, and every other row by less than 0.001 in its unit.
 
+## The restart bench on a fresh extraction
+
+The project's CI run of commit fae9e6b ended SIGNOFF FAIL on dc_restart, which read 100% at fast_cold, 3.6 V, 20 mA. The restart bench then had a single solve from VOUT = 0.47 V and no fallback. We ran that bench with a short script, not committed, at every corner, both ends of the line and both loads on the three extractions and three net orders of the solve study, 192 runs, and the first extraction failed at the same point. There the direct solve, gmin stepping and source stepping all failed, ngspice named a piece of `sink_low` as singular, and its short transient left current in Cout. The same deck with reltol 1e-3 converged from the same start and read 0.066%, so the failure was the solve's and not a second DC state.
+
+The restart bench now takes steps 0 and 1 of the sequence, which both start from its nodeset at 0.47 V, and never the transient step, which settles where the block starts up. On the toy with two DC states both steps converge to the low state and the bench reads 100% with no transient, as `tests/test_solve.py` shows. We ran the new bench with the same script on seven extractions, four of them new, and the three net orders, 320 runs on 25 December 2026. All read within 0.23% of 1.2 V, and one solve needed the second step, the failing point above.
+
 ## What the sequence does not do
 
 - A solve that converges to a second DC state keeps it at every step and reads a failing number, as the toy with two DC states shows for psrr and line_load. The restart bench looks for such states from VOUT = 0.47 V.
 - A first step that fails still runs ngspice's own transient, because with the transient switched off ngspice aborts the analysis with an error, and that voids the run. Its log then holds "Transient op finished", and the sign-off notes that the operating point converged only by ngspice's transient fallback, even where a later step solved it by Newton's method. The note is therefore a sign that the first step failed, and the bench's `solve_fallbacks` says whether a later step passed.
 - In every failing first step that we have seen, on extraction 2, on the shuffled net order and in the two line_load sweeps of runs A and B, ngspice names a piece of `sink_low` as a singular node during gmin stepping, among the internal noise nodes of some transistors. `sink_low` lies between the second stage's sink and its cascode. A DC path of its own there may make the first step converge more often, which is a design change that we have not tried.
-- The restart bench has one solve and no fallback by design, and the study does not run it. The transient benches are not in the study either. Their solves at the start run through the sequence in every sign-off run, and CI prints the counts.
+- The restart bench takes no transient step by design, and the study does not run it. The disabled bench and the transient benches are not in the study either. Their solves at the start run through the sequence in every sign-off run, and CI prints the counts.
 - A transient operating point costs 10 to 15 s on the extracted block and a second step 3 to 10 s, so a run that needs a fallback takes about twice as long.
