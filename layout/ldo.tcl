@@ -7,7 +7,10 @@ pr::device MBIAS_DIODE sg13_hv_pmos {w 1.98 l 2.0 ng 1} {d pb g pb s VIN b VIN}
 pr::device MBIAS_SOURCE sg13_hv_pmos {w 1.98 l 2.0 ng 1} {d s1 g pb s VIN b VIN}
 pr::device MBIAS_FOLLOWER sg13_lv_pmos {w 10.0 l 1.0 ng 1} {d VSS g VREF s s1 b s1}
 pr::device MBIAS_NMOS sg13_hv_nmos {w 10.0 l 1.0 ng 1} {d pb g s1 s s2 b VSS}
-pr::device MSTART sg13_hv_nmos {w 2.0 l 0.5 ng 1} {d pb g EN s s1 b VSS}
+pr::device MSTART sg13_hv_pmos {w 0.5 l 2.0 ng 1} {d s1 g st s VIN b VIN}
+pr::device MSTART_SENSE sg13_hv_pmos {w 3.95 l 2.0 ng 1} {d st g pb s VIN b VIN}
+pr::device MSTART_SINK sg13_hv_nmos {w 0.5 l 40.0 ng 1} {d st g EN s VSS b VSS}
+pr::device MSTART_OFF sg13_hv_pmos {w 0.5 l 0.45 ng 1} {d st g en_hv s VIN b VIN}
 pr::device MBIAS_OFF sg13_hv_pmos {w 0.5 l 0.45 ng 1} {d pb g en_hv s VIN b VIN}
 pr::device RBIAS1 rppd {w 0.5 l 59.54} {p s2 m rbias_1 b VSS}
 pr::device RBIAS2 rppd {w 0.5 l 59.54} {p rbias_1 m rbias_2 b VSS}
@@ -167,7 +170,7 @@ pr::device TIE_VSS6 ptap {} {b VSS}
 pr::device TIE_VIN1 ntap {} {b VIN}
 pr::device TIE_VIN2 ntap {} {b VIN}
 pr::device TIE_VIN3 ntap {} {b VIN}
-pr::row {TIE_VSS1 TIE_VIN1 MBIAS_DIODE MBIAS_SOURCE MBIAS_FOLLOWER MBIAS_NMOS MSTART MRAMP_TAIL MRAMP_REF MRAMP_OUT MRAMP_DIODE MRAMP_MIRROR MRAMP_RESET CRAMP1}
+pr::row {TIE_VSS1 TIE_VIN1 MBIAS_DIODE MBIAS_SOURCE MBIAS_FOLLOWER MBIAS_NMOS MSTART MSTART_SENSE MSTART_SINK MSTART_OFF MRAMP_TAIL MRAMP_REF MRAMP_OUT MRAMP_DIODE MRAMP_MIRROR MRAMP_RESET CRAMP1}
 pr::row {TIE_VSS2 MBLEED_REF1 MBLEED_REF2 MBLEED_REF3 MREPLICA_DIODE1}
 pr::row {TIE_VSS3 MBLEED_FB1 MBLEED_FB2 MBLEED_FB3 MREPLICA_DIODE2}
 pr::row {TIE_VSS4 MLOAD_DUMMY1 MLOAD_REF1 MLOAD_FB1 MLOAD_FB2 MLOAD_REF2 MLOAD_DUMMY2 MSINK MFOLD_N MSINK_CASCODE MFOLD_CASCODE MEA_OFF MDRIVE MCASCODE MHOLD_SINK MHOLD_DIODE MHOLD_LEAK TIE_VSS5}

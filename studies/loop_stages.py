@@ -15,7 +15,8 @@ LIMITS = Path("signoff/ldo.limits.toml")
 NETLIST = Path("build/extracted/ldo.spice")
 ROW = "psrr_10k"
 STAGES = ["divider_10k_db", "amplifier_10k_db", "driver_10k_db", "pass_10k_db"]
-RIPPLES = ["ripple_open_10k_db", "ea_out_ripple_open_10k_db", "gate_ripple_open_10k_db"]
+RIPPLES = ["ripple_open_10k_db", "ea_out_ripple_open_10k_db", "gate_ripple_open_10k_db",
+           "amplifier_input_ripple_10k_db"]
 FIGURES = ["t_10k_db", *STAGES, *RIPPLES, "crossover_hz", "pm_deg", "op_fault"]
 
 
@@ -37,7 +38,7 @@ def run_all(jobs: list[tuple[str, str]], workers: int) -> list[tuple[dict[str, f
 
 def table_line(corner: str, supply: float, figures: dict[str, float]) -> str:
     if figures["op_fault"] != 0:
-        return f"| {corner} | {supply:g} | out of regulation |" + " |" * 10
+        return f"| {corner} | {supply:g} | out of regulation |" + " |" * 11
     stages = [figures[name] for name in STAGES]
     cells = [figures["t_10k_db"], *stages, sum(stages), *(figures[name] for name in RIPPLES)]
     return (f"| {corner} | {supply:g} | " + " | ".join(f"{value:.1f}" for value in cells)
@@ -60,11 +61,14 @@ def report(netlist: Path, source: str, started: datetime, points: list[tuple[str
         "no signal, and the sum column shows how far that holds. The open-loop columns give the VIN ripple at "
         "VOUT, ea_out and the gate of a second copy of the block, whose loop is closed at DC only, so that it "
         "sits at the same operating point. With T well above 0 dB, PSRR at 10 kHz is about the open-loop "
-        "ripple at VOUT less T.",
+        "ripple at VOUT less T. The amplifier's input ripple is the open-loop ea_out ripple less the amplifier's gain, "
+        "the VIN ripple that the amplifier adds as if at its input, which limits PSRR to that figure plus the "
+        "divider's loss whatever T is.",
         "",
         "| Corner | VIN (V) | T (dB) | Divider (dB) | Amplifier (dB) | Driver (dB) | Pass stage (dB) | Sum (dB) "
-        "| Open-loop VOUT (dB) | Open-loop ea_out (dB) | Open-loop gate (dB) | Crossover (kHz) | Phase margin (deg) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Open-loop VOUT (dB) | Open-loop ea_out (dB) | Open-loop gate (dB) | Amplifier input ripple (dB) "
+        "| Crossover (kHz) | Phase margin (deg) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     lines += [table_line(corner, supply, figures) for (corner, supply), (figures, _) in zip(points, results)]
     lines += [

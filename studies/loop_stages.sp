@@ -105,5 +105,9 @@ let ripple_open_10k_db = db(ac1.v(vout_open)[point] / ac1.v(vin_open)[point])
 let ea_out_ripple_open_10k_db = db(ac1.v(xopen.ea_out)[point] / ac1.v(vin_open)[point])
 let gate_ripple_open_10k_db = db(ac1.v(xopen.gate)[point] / ac1.v(vin_open)[point])
 print ripple_open_10k_db ea_out_ripple_open_10k_db gate_ripple_open_10k_db
+
+* The amplifier's own VIN ripple referred to its input, which no loop gain lowers.
+let amplifier_input_ripple_10k_db = ea_out_ripple_open_10k_db - amplifier_10k_db
+print amplifier_input_ripple_10k_db
 .endc
 .end

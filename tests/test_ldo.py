@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from urban_sizer import kit, ldo, limits
+from urban_sizer import kit, ldo, limits, sim
 from urban_sizer.equations import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,6 +81,33 @@ def test_quiescent_sum_against_hand_calculation(specification, fit):
     assert budget["driver_ua"] == pytest.approx(0.63 / 30.3e3 * 1e6, rel=0.05)
     assert point["predicted"]["iq_ua"] == pytest.approx(sum(budget.values()), rel=1e-3)
     assert 30 < point["predicted"]["iq_ua"] < 40
+
+
+def test_start_sink_against_a_direct_operating_point(specification, fit):
+    size = ldo.size(specification, fit)["devices"]["start_sink"]
+    deck = "\n".join([
+        "start sink alone",
+        sim.corner_libraries("tt"),
+        "Vgate gate 0 1.2",
+        "Vdrain drain 0 1.5",
+        f"Xsink drain gate 0 0 {size['kind']} w={size['w_um']}u l={size['l_um']}u ng=1",
+        ".control", "op", "let sink_ua = -1e6 * i(Vdrain)", "print sink_ua", ".endc", ".end", ""])
+    simulated = sim.run("ldo/start_sink", deck, ["sink_ua"])["sink_ua"]
+    planned = ldo.size(specification, fit)["budget"]["start_ua"]
+    print(f"start sink: planned {planned:.4g} uA, simulated {simulated:.4g} uA")
+    assert planned == pytest.approx(simulated, rel=0.3)
+
+
+@pytest.mark.parametrize("length_um, holds_on", [(10.0, True), (12.0, False)])
+def test_start_sink_on_either_side_of_half_the_sense_current(specification, fit, length_um, holds_on):
+    """0.222 uA at 40 um is 0.89 uA at 10 um and 0.74 uA at 12 um, against half of the sense's 1.6 uA."""
+    choices = copy.deepcopy(ldo.CHOICES)
+    choices["start"]["sink_l_um"] = length_um
+    if holds_on:
+        with pytest.raises(SizingError, match="start sink"):
+            ldo.size(specification, fit, choices)
+    else:
+        assert ldo.size(specification, fit, choices)["budget"]["start_ua"] == pytest.approx(0.74, abs=0.01)
 
 
 def test_quiescent_just_past_the_limit_fails(specification, fit):

@@ -24,7 +24,8 @@ TYPICAL = Corner("typical", "tt", 3.3, 27)
 FULL_LOAD = {"vdd": 1.5, "iload": "20m"}
 STAGES = ["divider_10k_db", "amplifier_10k_db", "driver_10k_db", "pass_10k_db"]
 LOOP = ["t_10k_db", *STAGES, "crossover_hz", "pm_deg", "hertz_10k", "vout_dc", "vout_open_dc", "op_fault"]
-RIPPLES = ["ripple_open_10k_db", "ea_out_ripple_open_10k_db", "gate_ripple_open_10k_db"]
+RIPPLES = ["ripple_open_10k_db", "ea_out_ripple_open_10k_db", "gate_ripple_open_10k_db",
+           "amplifier_input_ripple_10k_db"]
 
 
 def study(name: str, netlist: Path, corner: Corner, expect: list[str], params: dict) -> dict[str, float]:
@@ -90,6 +91,7 @@ def test_open_loop_ripple_of_a_toy_with_known_paths_from_vin():
     ea_out = AMPLIFIER_NODE / (1e6 + AMPLIFIER_NODE)
     gate = ea_out + 0.1
     assert figures["ea_out_ripple_open_10k_db"] == pytest.approx(db(ea_out), abs=0.1)
+    assert figures["amplifier_input_ripple_10k_db"] == pytest.approx(db(ea_out / (1e-3 * AMPLIFIER_NODE)), abs=0.1)
     assert figures["gate_ripple_open_10k_db"] == pytest.approx(db(gate), abs=0.1)
     assert figures["ripple_open_10k_db"] == pytest.approx(db(gate * OUTPUT_LOAD / (30 + OUTPUT_LOAD)), abs=0.1)
     assert figures["vout_open_dc"] == pytest.approx(figures["vout_dc"], abs=1e-6)
@@ -143,4 +145,4 @@ def test_a_run_out_of_regulation_prints_no_figures():
     assert "out of regulation" not in runner.table_line("typical", 1.5, {**figures, "op_fault": 0})
     line = runner.table_line("typical", 1.5, {**figures, "op_fault": 1})
     assert "out of regulation" in line
-    assert line.count("|") == 14
+    assert line.count("|") == 15

@@ -23,6 +23,10 @@ TYPICAL = "tt_27"
 CHOICES = {
     "bias_current": 0.8e-6,
     "bias_mirror": {"l_um": 2.0, "overdrive": 0.24},
+    # The start device pulls s1 up from VIN while a copy of the bias current, twice the diode's, loses to a
+    # weak sink on EN. Once the bias runs the copy wins, its drain sits within 20 mV of VIN, and the start
+    # device is off at every supply. A start device held on by EN fed the VIN ripple into the bias at 1.5 V.
+    "start": {"w_um": 0.5, "l_um": 2.0, "sense_ratio": 2, "sink_w_um": 0.5, "sink_l_um": 40.0},
     "follower_density": 80e-9,
     "tail_ratio": 5,
     "pair": {"l_um": 1.0, "density": 50e-9, "finger_um": 10.0},
@@ -147,7 +151,14 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     if bias_drop <= 0.05:
         raise SizingError(f"the bias resistor would see only {bias_drop:.3f} V")
     resistors["bias"] = resistor(bias_drop / bias, 0.5, unit_max)
-    devices["start"] = mos("sg13_hv_nmos", 2.0, 0.5)
+    start = choices["start"]
+    devices["start"] = mos("sg13_hv_pmos", start["w_um"], start["l_um"])
+    devices["start_sense"] = mos("sg13_hv_pmos", mirror_w * start["sense_ratio"], mirror["l_um"])
+    devices["start_sink"] = mos("sg13_hv_nmos", start["sink_w_um"], start["sink_l_um"])
+    devices["start_off"] = mos("sg13_hv_pmos", *choices["switch"]["p"])
+    start_sink = saturation_current(hv_n, start["sink_w_um"] / start["sink_l_um"], EN_HIGH)
+    if start_sink > 0.5 * bias * start["sense_ratio"]:
+        raise SizingError(f"the start sink's {start_sink * 1e6:.2f} uA would hold the start device on")
     devices["bias_off"] = mos("sg13_hv_pmos", *choices["switch"]["p"])
 
     # Enable level shifter; the pull-up's length sets its current at the typical supply.
@@ -276,6 +287,7 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     shifter = hv_p["kprime"] * 1e-6 / 2 * pull_up_w / eq.snap(pull_up_l) * (supply - hv_p["vth"]) ** 2
     budget = {
         "bias_ua": 2 * bias,
+        "start_ua": start_sink,
         "first_stage_ua": tail + bias,
         "second_stage_ua": 2 * second,
         "driver_ua": vsg_light / gate_resistor + light / choices["gate_ratio"],

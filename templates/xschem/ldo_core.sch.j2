@@ -26,9 +26,14 @@
 {{ device("MBIAS_SOURCE", 1, 0, d="s1", g="pb", s="VIN", b="VIN") }}
 {{ device("MBIAS_FOLLOWER", 2, 0, d="VSS", g="VREF", s="s1", b="s1") }}
 {{ device("MBIAS_NMOS", 3, 0, d="pb", g="s1", s="s2", b="VSS") }}
-{{ device("MSTART", 4, 0, d="pb", g="EN", s="s1", b="VSS") }}
 {{ device("MBIAS_OFF", 5, 0, d="pb", g="en_hv", s="VIN", b="VIN") }}
 {{ chain("RBIAS", 0, 1, top="s2", bottom="VSS") }}
+
+{#- bias start #}
+{{ device("MSTART", 4, 0, d="s1", g="st", s="VIN", b="VIN") }}
+{{ device("MSTART_SENSE", 6, 0, d="st", g="pb", s="VIN", b="VIN") }}
+{{ device("MSTART_SINK", 7, 0, d="st", g="EN", s="VSS", b="VSS") }}
+{{ device("MSTART_OFF", 8, 0, d="st", g="en_hv", s="VIN", b="VIN") }}
 
 {#- enable level shifter #}
 {{ device("MSHIFT_N", 0, 2, d="enb", g="EN", s="VSS", b="VSS") }}

@@ -107,7 +107,7 @@ The rest of the block stands in rows to the right of a strip of Metal4 columns, 
 
 | Row, bottom to top | Devices |
 |---|---|
-| 1 | bias, reference ramp and the ramp capacitor |
+| 1 | bias and its start circuit, reference ramp and the ramp capacitor |
 | 2, 3 | the bleeders and the replica diode, interleaved |
 | 4 | the loads, the second stage's input and cascodes, the driver, the hold's sink and its diode |
 | 5 | the tail, the input pair, the feed-forward capacitor, the fold diode and second-stage source, the replica, the hold's bias and reference, the enable level shifter and inverter |
