@@ -115,10 +115,6 @@ def test_loop_keeps_its_margin_at_typical(loop, supply, load):
 
 # PSRR against phase margin
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="psrr_10k_db reads -46.5 dB at slow_hot, 1.5 V, 20 mA: the loop gain at 10 kHz is "
-                          "still too low for the open-loop ripple that the held gate diode leaves, see the PSRR "
-                          "attempt reports")
 def test_psrr_at_low_line_and_full_load(netlist):
     figures = bench.run("review_loop/psrr", "psrr", netlist, SPECIFICATION.corner("slow_hot"),
                         ["psrr_10k_db", "psrr_100k_db"], params={"vdd": LOW_LINE, "iload": FULL_LOAD})

@@ -37,6 +37,10 @@ CHOICES = {
     "second_stage_ratio": 8,
     "second_stage_overdrive": 0.175,
     "cascode": {"w_um": 4.0, "l_um": 1.0},
+    # Cascodes on the tail and on the fold mirror, whose gates a small diode holds a little more than one
+    # VSG under VIN, keep the VIN ripple out of the amplifier. A cascode on the bias source's own branch
+    # made the DC solve fail at the cold corners at 1.5 V, and one on the replica tail lowered PSRR.
+    "supply_cascode": {"l_um": 1.0, "tail_ratio": 4, "fold_ratio": 8, "bias_w_um": 0.5, "bias_l_um": 2.0},
     "miller_pf": 15.0,
     "pi_zero_hz": 25e3,
     "gate_conductance": 33e-6,
@@ -177,6 +181,10 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     pair_w = eq.weak_inversion_width(branch, pair["density"], pair["l_um"])
     pair_fingers = max(1, round(pair_w / pair["finger_um"]))
     devices["tail"] = mos("sg13_hv_pmos", mirror_w * choices["tail_ratio"], mirror["l_um"], choices["tail_ratio"])
+    supply_cascode = choices["supply_cascode"]
+    devices["tail_cascode"] = mos("sg13_hv_pmos", devices["tail"]["w_um"] / mirror["l_um"] * supply_cascode["tail_ratio"]
+                                  * supply_cascode["l_um"], supply_cascode["l_um"], choices["tail_ratio"])
+    devices["cascode_bias"] = mos("sg13_hv_pmos", supply_cascode["bias_w_um"], supply_cascode["bias_l_um"])
     devices["in_ref"] = mos("sg13_lv_pmos", pair_w, pair["l_um"], pair_fingers)
     devices["in_fb"] = mos("sg13_lv_pmos", pair_w, pair["l_um"], pair_fingers)
     pair_gm = branch / (SLOPE_FACTOR * THERMAL_VOLTAGE)
@@ -211,6 +219,9 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     fold_ratio = eq.saturation_ratio(second, hv_p["kprime"] * 1e-6, choices["second_stage_overdrive"])
     devices["fold_diode"] = mos("sg13_hv_pmos", fold_ratio * 2.0, 2.0, 2)
     devices["source"] = mos("sg13_hv_pmos", fold_ratio * 2.0, 2.0, 2)
+    fold_cascode_w = devices["fold_diode"]["w_um"] / 2.0 * supply_cascode["fold_ratio"] * supply_cascode["l_um"]
+    devices["fold_mirror_cascode"] = mos("sg13_hv_pmos", fold_cascode_w, supply_cascode["l_um"], 2)
+    devices["source_cascode"] = mos("sg13_hv_pmos", fold_cascode_w, supply_cascode["l_um"], 2)
 
     # Miller compensation
     miller = choices["miller_pf"] * 1e-12
@@ -253,6 +264,7 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     devices["hold_bias"] = mos("sg13_hv_pmos", mirror_w, mirror["l_um"])
     devices["hold_diode"] = mos("sg13_hv_nmos", hold["sink_w_um"], hold["sink_l_um"])
     devices["hold_sink"] = mos("sg13_hv_nmos", hold["sink_w_um"] * hold["reference_units"], hold["sink_l_um"])
+    devices["cascode_sink"] = mos("sg13_hv_nmos", hold["sink_w_um"], hold["sink_l_um"])
     # A weak NMOS from the diode's drain to the gate, on at VIN, gives that drain a DC path while the hold
     # cascode is off. Without it ngspice's DC solve of the extracted block failed from the benches' starting
     # point at slow_cold and fast_cold, 3.6 V, and fell back to a transient. It carries under 0.1 uA.
@@ -289,6 +301,7 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
         "bias_ua": 2 * bias,
         "start_ua": start_sink,
         "first_stage_ua": tail + bias,
+        "cascode_bias_ua": bias,
         "second_stage_ua": 2 * second,
         "driver_ua": vsg_light / gate_resistor + light / choices["gate_ratio"],
         "hold_ua": bias + reference_current,

@@ -42,7 +42,8 @@
 {{ device("MINV_N", 3, 2, d="en_hv", g="enb", s="VSS", b="VSS") }}
 
 {#- first stage #}
-{{ device("MTAIL", 0, 3, d="cs", g="pb", s="VIN", b="VIN") }}
+{{ device("MTAIL", 0, 3, d="cst", g="pb", s="VIN", b="VIN") }}
+{{ device("MTAIL_CASCODE", 7, 3, d="cs", g="pc", s="cst", b="VIN") }}
 {{ chain("RDEGEN_REF", 1, 3, top="cs", bottom="sa") }}
 {{ chain("RDEGEN_FB", 4, 3, top="cs", bottom="sb") }}
 {{ device("MIN_REF", 0, 4, d="d_ref", g="REF_RAMP", s="sa", b="cs") }}
@@ -62,8 +63,14 @@
 {{ device("MSINK_CASCODE", 1, 6, d="EA_OUT", g="s1", s="sink_low", b="VSS") }}
 {{ device("MFOLD_N", 2, 6, d="fold_low", g="d_fb", s="VSS", b="VSS") }}
 {{ device("MFOLD_CASCODE", 3, 6, d="p5", g="s1", s="fold_low", b="VSS") }}
-{{ device("MFOLD_DIODE", 4, 6, d="p5", g="p5", s="VIN", b="VIN") }}
-{{ device("MSOURCE", 5, 6, d="EA_OUT", g="p5", s="VIN", b="VIN") }}
+{{ device("MFOLD_DIODE", 4, 6, d="p5t", g="p5", s="VIN", b="VIN") }}
+{{ device("MSOURCE", 5, 6, d="eat", g="p5", s="VIN", b="VIN") }}
+{{ device("MFOLD_MIRROR_CASCODE", 6, 6, d="p5", g="pc", s="p5t", b="VIN") }}
+{{ device("MSOURCE_CASCODE", 7, 6, d="EA_OUT", g="pc", s="eat", b="VIN") }}
+
+{#- supply cascode bias #}
+{{ device("MCASCODE_BIAS", 6, 5, d="pc", g="pc", s="VIN", b="VIN") }}
+{{ device("MCASCODE_SINK", 7, 5, d="pc", g="hn", s="VSS", b="VSS") }}
 
 {#- Miller compensation #}
 {{ draw.cap_cmim("CMILLER", x=0, y=7, w=design.capacitors.miller.side_um, l=design.capacitors.miller.side_um, plus="EA_OUT", minus="mz") }}

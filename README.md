@@ -110,7 +110,7 @@ The rest of the block stands in rows to the right of a strip of Metal4 columns, 
 | 1 | bias and its start circuit, reference ramp and the ramp capacitor |
 | 2, 3 | the bleeders and the replica diode, interleaved |
 | 4 | the loads, the second stage's input and cascodes, the driver, the hold's sink and its diode |
-| 5 | the tail, the input pair, the feed-forward capacitor, the fold diode and second-stage source, the replica, the hold's bias and reference, the enable level shifter and inverter |
+| 5 | the tail and its cascode, the input pair, the feed-forward capacitor, the fold diode and second-stage source with their cascodes, the replica, the hold's bias, the cascodes' bias diode and sink, the hold's reference, the enable level shifter and inverter |
 | 6 | the nulling resistor, the degeneration, gate and driver resistors, half the Miller capacitor, the gate diode, the bias resistor, the hold cascode |
 | 7 | the feedback divider with its dummies, the other half of the Miller capacitor |
 
