@@ -144,8 +144,7 @@ Third review of the plan
 
 The third review measured the extracted regulator at the locked corners, split the loop gain at low line
 into its stages, and tried the plan's PSRR remedy by simulation. The table lists the findings that we
-have worked on, with what was built and what stays open. Finding 17, which makes the quiet amplifier
-supply a requirement, comes with the next PSRR attempt, and every miss stands in ``signoff/pending``.
+have worked on, with what was built and what stays open, and every miss stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +240,14 @@ supply a requirement, comes with the next PSRR attempt, and every miss stands in
        point first and last in a sweep, and feeds every bench a toy with no DC operating point, a toy
        without ref_ramp and a toy that settles 2.1% high. The sign-off's ``dc_restart`` row holds the
        restart bench at every corner.
+   * - 17
+     - The PSRR evidence was for a 16,000 um pass device, and the plan had sized 4,000 to 8,000 um.
+       At 8,000 um no offset of an ideal hold amplifier met -50 dB at fs_hot without a quiet
+       amplifier supply.
+     - major
+     - The block keeps the 16,000 um pass device, and the amplifier's supply side is cascoded.
+     - The fifth PSRR attempt report runs the drawn block at 16,000 um after extraction, with the
+       open-loop ripple at ea_out and the amplifier's input-referred ripple in its loop-stage table.
    * - 18
      - The start-up at slow_cold, 1.5 V, 0.1 mA overshot to 1.233 V and settled only after about
        130 us.
@@ -272,8 +279,8 @@ Fourth review of the plan
 The fourth review ran the regulator's sign-off twice on fresh clones of commit 31ee382, both ending
 SIGNOFF FAIL on a DC solve that fell back to ngspice's transient operating point, and read the
 changed PSRR plan against the measured stage table. The table lists the findings on the benches'
-solves and the set-up, which we have worked on. Findings 22 to 24, 26 and 27 come with the PSRR
-work.
+solves, the set-up and the amplifier's supply, which we have worked on. Findings 22 and 27, on the
+load-following zero, are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +334,34 @@ work.
        ``.ci/run`` installs the operating system's venv package where Python lacks ensurepip.
      - ``.ci/run`` on a clean clone with Debian's Python 3.13 first on PATH and an empty HOME, and
        on one with pyenv's Python 3.11; the README's Packages section names both.
+   * - 23
+     - Ripple currents inside the amplifier reach ea_out through the same network as its input
+       signal, so no loop gain lowers them, and the plan's target at ea_out was read at 15 pF.
+     - critical
+     - The target is input-referred: the open-loop ea_out ripple less the amplifier's gain at
+       10 kHz, under -62 dB at every corner at 1.5 V.
+     - ``make loop-stages`` prints the amplifier's input ripple at every corner and both supplies,
+       and ``tests/test_loop_stages.py`` holds it to a hand calculation on a toy loop. The fifth PSRR
+       attempt report gives the table after extraction.
+   * - 24
+     - A quiet rail for the amplifier has no headroom at 1.5 V, where the tail's drain sits at
+       1.06 V at slow_cold.
+     - major
+     - Cascodes on the tail and on the fold mirror, at four and eight times their devices' W/L, with
+       their gates on one small diode fed from the hold's NMOS bias. A cascode on the bias source's
+       own branch made the restart and psrr solves fail at slow_cold, 1.5 V on the schematic, and one
+       on the replica tail lowered PSRR, so neither was kept.
+     - ``studies/supply_headroom.sp`` sweeps VIN from 1.5 to 1.2 V at 20 mA and prints the tail and
+       replica currents and the load diodes' share of their branch at 1.5 V and at the dropout point,
+       and ``tests/test_supply_headroom.py`` holds its top point to the design point. The fifth PSRR
+       attempt report gives slow_cold and fs_hot.
+   * - 26
+     - The bias start device, on from EN, conducted at 1.5 V and fed VIN ripple into the bias.
+     - critical
+     - The start device pulls s1 up from VIN only while a copy of the bias current, twice the
+       diode's, loses to a weak sink on EN. Once the bias runs the copy's drain sits within 15 mV of
+       VIN at every corner and supply on the schematic, so the start device is off.
+     - The start-up, power-up and restart benches at every corner, both supplies and both loads on
+       the schematic, the sign-off's start-up rows, the loop-stage study's input ripple, the fault
+       start_device_removed, and ``tests/test_ldo.py`` for the sink's current against a direct
+       operating point.

@@ -74,7 +74,7 @@ def report(netlist: Path, source: str, started: datetime, points: list[tuple[str
     lines += [
         "",
         f"Each of the {len(results)} runs took {min(seconds):.0f} to {max(seconds):.0f} s on one ngspice thread, "
-        f"and the study took {elapsed:.0f} s on {workers} workers.",
+        f"and the study took {elapsed:.0f} s on {workers} worker{'s' if workers != 1 else ''}.",
         "",
     ]
     return "\n".join(lines)

@@ -10,12 +10,11 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from urban_sizer import bench, design, emit, limits, schematic, sim
+from urban_sizer import bench, limits, sim
 from urban_sizer.limits import Corner
 
 SPECIFICATION = limits.load("signoff/ldo.limits.toml")
 LOW_LINE, _ = SPECIFICATION.supply_range("psrr_10k")
-POINT = design.load(Path("design/ldo.toml"))
 
 DECK = Path("studies/loop_stages.sp")
 RUNNER = Path("studies/loop_stages.py")
@@ -98,13 +97,6 @@ def test_open_loop_ripple_of_a_toy_with_known_paths_from_vin():
 
 
 # The regulator's schematic
-
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory) -> Path:
-    folder = tmp_path_factory.mktemp("ldo")
-    emit.render("ldo", POINT, folder)
-    return schematic.netlist(folder / "xschem" / "ldo.sch", folder / "ldo.spice")
-
 
 def test_stages_add_up_to_the_loop_gain_at_slow_hot_and_low_line(netlist):
     figures = study("schematic", netlist, SPECIFICATION.corner("slow_hot"), LOOP + RIPPLES,

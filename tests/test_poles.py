@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from urban_sizer import bench, design, emit, kit, limits, poles, schematic, sim
+from urban_sizer import bench, design, kit, limits, poles, sim
 
 SPECIFICATION = limits.load("signoff/ldo.limits.toml")
 POINT = design.load(Path("design/ldo.toml"))
@@ -192,13 +192,6 @@ def test_schematic_copy_drops_the_series_metal_and_needs_its_keys():
     del point["pass"]["vout_side_ohm"]
     with pytest.raises(poles.ModelError, match="vout_side_ohm"):
         poles.without_series_metal(point)
-
-
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory) -> Path:
-    folder = tmp_path_factory.mktemp("ldo")
-    emit.render("ldo", POINT, folder)
-    return schematic.netlist(folder / "xschem" / "ldo.sch", folder / "ldo.spice")
 
 
 # 35% catches a model off by a factor of 2 either way. The model reads 10 to 20% low at the

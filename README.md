@@ -118,35 +118,33 @@ The rest of the block stands in rows to the right of a strip of Metal4 columns, 
 
 ## Status
 
-The regulator is laid out as a compact block and extracted, with a 16,000 um pass device whose gate diode a cascode holds at the pass device's VSD (the held gate diode note in `doc/reports`). Two `.ci/run` runs of commit 4f2f6ac on clean clones, on 25 December 2026, one with Debian's Python 3.13 and one with pyenv's Python 3.11, each ended SIGNOFF OPEN. They passed DRC, LVS, extraction and all six planted faults, and their spec rows are met except those listed in `signoff/pending`. Three solves of their 992 needed a fallback and none failed. The table gives the run on Debian's Python, which needed none. Three earlier runs of commit 7afaa1d read every figure of the older rows within 0.0154 in its unit (the bench solves notes in `doc/reports`).
+The regulator is laid out as a compact block and extracted, with a 16,000 um pass device whose gate diode a cascode holds at the pass device's VSD (the held gate diode note in `doc/reports`). Its bias starts through a device that a copy of the bias current turns off, and the amplifier's tail and fold mirror are cascoded from VIN (the fifth PSRR attempt report). A `.ci/run` run of commit 01c75b9 on a clean clone with Debian's Python 3.13, on 25 December 2026, ended SIGNOFF OPEN. It passed DRC, LVS, extraction and all six planted faults, and its spec rows are met except those listed in `signoff/pending`. None of its 496 solves needed a fallback. The table gives that run.
 
 | Row | Limit | Worst after extraction | Where |
 |---|---|---|---|
-| vout_accuracy | 1.5 % | 0.226 % | fast_hot |
-| vout_accuracy_mismatch | 1.5 % | 0.551 % | typical, sample 25 of 40 |
-| dropout | 200 mV | 68.6 mV | slow_hot |
-| quiescent_current | 40 uA | 34.1 uA | fast_cold, 3.6 V |
-| phase_margin | 45 deg | 51.8 deg | fast_hot, 3.6 V, 0.1 mA |
-| ea_gain | 60 dB | 67.6 dB | fast_hot, 1.5 V, 0.1 mA |
-| psrr_10k | -50 dB | -38.1 dB, not met | fs_hot, 1.5 V, 20 mA |
-| dc_restart, the project's own | 1.5 % | 0.226 % | fast_hot, 1.5 V, 20 mA |
-| node_wiring, the project's own | 30 fF | 332.9 fF on nbl, not met | every corner |
+| vout_accuracy | 1.5 % | 0.212 % | fast_hot |
+| vout_accuracy_mismatch | 1.5 % | 0.691 % | typical, sample 16 of 40 |
+| dropout | 200 mV | 84.1 mV | slow_hot |
+| quiescent_current | 40 uA | 34.6 uA | fast_cold, 3.6 V |
+| phase_margin | 45 deg | 51.3 deg | fast_hot, 3.6 V, 0.1 mA |
+| ea_gain | 60 dB | 70.3 dB | fast_hot, 3.6 V, 0.1 mA |
+| psrr_10k | -50 dB | -48.2 dB, not met | slow_hot, 1.5 V, 20 mA |
+| dc_restart, the project's own | 1.5 % | 0.212 % | fast_hot, 1.5 V, 20 mA |
+| node_wiring, the project's own | 30 fF | 335.6 fF on nbl, not met | every corner |
 | pass_vin_side, the project's own | within 20 % of 0.65 Ohm | +1.6 % | fast_hot |
-| pass_vout_side, the project's own | within 20 % of 0.65 Ohm | +0.03 % | fast_cold_wcs |
-| startup_peak, the project's own | 1.5 % | 1.00 % | slow_cold, 0.1 mA |
-| startup_settling, the project's own | 1 % | 0.17 % | slow_hot, 20 mA |
+| pass_vout_side, the project's own | within 20 % of 0.65 Ohm | +0.03 % | fast_hot |
+| startup_peak, the project's own | 1.5 % | 1.19 % | slow_cold, 0.1 mA |
+| startup_settling, the project's own | 1 % | 0.15 % | slow_hot, 20 mA |
 | startup_inrush, the project's own | 40 mA | 23.0 mA | slow_hot, 20 mA |
-| powerup_peak, the project's own | 1.5 % | 0.75 % | slow_cold, 0.1 mA |
-| powerup_settling, the project's own | 1 % | 0.17 % | slow_hot, 20 mA |
+| powerup_peak, the project's own | 1.5 % | 0.36 % | slow_cold, 0.1 mA |
+| powerup_settling, the project's own | 1 % | 0.15 % | slow_hot, 20 mA |
 | powerup_inrush, the project's own | 40 mA | 23.1 mA | fast_cold, 20 mA |
-| line_step_error, the project's own | 1.5 % | 0.175 % | slow_hot, 20 mA |
+| line_step_error, the project's own | 1.5 % | 0.153 % | slow_hot, 20 mA |
 | disabled_vout, the project's own | 60 mV | 3.16 mV | fast_hot, 3.6 V, 0.1 mA |
 
-The start-up and power-up peaks read 0.93 % and 0.69 % in the sign-off run of commit 94b8a46, before the transient benches took 1 fF a node and Gear's method. The start-up bench of commit 31ee382 reads the same 0.997 % as today's on run C's extracted netlist.
+With EN low the block draws at most 1.60 uA from VIN, at fast_hot, 3.6 V, the load's share included. At the project's corner fast_cold_wcs the least phase margin is 53.8 deg. The start-up settles within 77 us at the three start-up corners, and the block is 156,340 um2.
 
-With EN low the block draws at most 1.60 uA from VIN, at fast_hot, 3.6 V, the load's share included. At the project's corner fast_cold_wcs the least phase margin is 59.6 deg. The start-up settles within 90 us at the three start-up corners, and the block is 147,010 um2.
-
-PSRR at 10 kHz is met at 3.6 V and missed at every corner at 1.5 V, where the pass device has only 300 mV across it. The held gate diode raised it at slow_hot from -28.9 to -41.4 dB, and the amplifier's own VIN ripple now sets what is left. The PSRR attempt reports in `doc/reports` record the four attempts. `signoff/pending` lists this row and every part of the specification that is not built yet.
+PSRR at 10 kHz is met at 3.6 V and at every corner at 1.5 V but slow_hot, where the pass device has only 300 mV across it and the loop gain at 10 kHz is 39.4 dB. Against the run of attempt 4, the start device that lets go raised PSRR at 1.5 V by 6.8 to 17.0 dB, and the cascodes added up to 9.3 dB more at the cold corners. The PSRR attempt reports in `doc/reports` record the five attempts. `signoff/pending` lists this row and every part of the specification that is not built yet.
 
 ## Packages
 
