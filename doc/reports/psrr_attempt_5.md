@@ -61,9 +61,21 @@ The loop-stage report holds the table of commit 01c75b9's extracted netlist. At 
 | slow_cold | 3.01 | 9.8% | 1.23 | 2.87 | 7.0% |
 | fs_hot | 3.62 | 14.4% | 1.23 | 3.55 | 13.6% |
 
+## Mismatch
+
+The project's row psrr_10k_mismatch holds PSRR at 10 kHz, 1.5 V and 20 mA over 40 mismatch samples at the typical corner. We ran it with `signoff sim signoff/ldo.toml psrr` on a fresh extraction of commit 32a96af, at typical and, with `--corner slow_hot,fs_hot --samples 40`, at the two hot corners, on 25 December 2026.
+
+| Corner | Nominal (dB) | Best of 40 samples (dB) | Worst of 40 samples (dB) | Sigma (dB) |
+|---|---|---|---|---|
+| typical | -67.0 | -78.2 | -62.0, sample 8 | 3.84 |
+| slow_hot | -48.2 | -49.8 | -47.0, sample 37 | 0.70 |
+| fs_hot | -51.4 | -53.2 | -50.2 | 0.79 |
+
+At typical every sample meets -50 dB with 12 dB to spare. At slow_hot every sample misses, as the nominal block does, and at fs_hot every sample meets the limit, the worst with 0.2 dB to spare.
+
 ## The load-following zero, a first trial
 
-We also tried a first cut of the smaller Miller capacitor with a load-following zero on the schematic, not committed: 3.76 pF, the nulling resistor split into 364 and 697 kOhm, the lower part shunted by a 1 um by 4 um lv NMOS whose gate stands on a 0.5 um by 9 um lv NMOS diode fed by a 0.6 um copy of the pass device, on a replica of the d_ref level. At 1.5 V the phase margin was 47.0 to 78.0 deg over every corner and the five loads, the least at fast_hot, 0.1 mA. At 3.6 V, 10 of the 45 loop runs needed a fallback, 4 of them failing every step, and ngspice aborted 3 more, with a node of the bias resistor's chain named singular. So the zero needs more work before it is drawn.
+We also tried a first cut of the smaller Miller capacitor with a load-following zero on the schematic, not committed: 3.76 pF, the nulling resistor split into 364 and 697 kOhm, the lower part shunted by a 1 um by 4 um lv NMOS whose gate stands on a 0.5 um by 9 um lv NMOS diode fed by a 0.6 um copy of the pass device, on a replica of the d_ref level. At 1.5 V the phase margin was 47.0 to 78.0 deg over every corner and the five loads, the least at fast_hot, 0.1 mA. At 3.6 V, 10 of the 45 loop runs needed a fallback, 4 of them failing every step, and ngspice aborted 3 more, with a node of the bias resistor's chain named singular. The regulated state exists where the solves failed: a 200 us transient from ngspice's transient operating point at typical, 3.6 V, 2 mA held VOUT at 1.20004 V from 150 to 200 us. So the zero network needs a DC solve that converges, and more work, before it is drawn.
 
 ## Reading
 
