@@ -129,6 +129,7 @@ The regulator is laid out as a compact block and extracted, with a 16,000 um pas
 | phase_margin | 45 deg | 51.3 deg | fast_hot, 3.6 V, 0.1 mA |
 | ea_gain | 60 dB | 70.3 dB | fast_hot, 3.6 V, 0.1 mA |
 | psrr_10k | -50 dB | -48.2 dB, not met | slow_hot, 1.5 V, 20 mA |
+| psrr_10k_mismatch, the project's own | -50 dB | -62.0 dB, from `signoff sim` on a fresh extraction of commit 32a96af | typical, 1.5 V, 20 mA, sample 8 of 40 |
 | dc_restart, the project's own | 1.5 % | 0.212 % | fast_hot, 1.5 V, 20 mA |
 | node_wiring, the project's own | 30 fF | 335.6 fF on nbl, not met | every corner |
 | pass_vin_side, the project's own | within 20 % of 0.65 Ohm | +1.6 % | fast_hot |
