@@ -348,9 +348,10 @@ load-following zero, are not built yet.
        1.06 V at slow_cold.
      - major
      - Cascodes on the tail and on the fold mirror, at four and eight times their devices' W/L, with
-       their gates on one small diode fed from the hold's NMOS bias. A cascode on the bias source's
-       own branch made the restart and psrr solves fail at slow_cold, 1.5 V on the schematic, and one
-       on the replica tail lowered PSRR, so neither was kept.
+       their gates on one small diode fed from the hold's NMOS bias. On the schematic, a cascode on
+       the bias source's own branch made the restart solve fail and psrr need the transient step at
+       slow_cold, 1.5 V, and cascodes on the replica and ramp tails as well lowered PSRR by 0.5 to
+       1.6 dB, so none of those was kept.
      - ``studies/supply_headroom.sp`` sweeps VIN from 1.5 to 1.2 V at 20 mA and prints the tail and
        replica currents and the load diodes' share of their branch at 1.5 V and at the dropout point,
        and ``tests/test_supply_headroom.py`` holds its top point to the design point. The fifth PSRR

@@ -39,7 +39,8 @@ CHOICES = {
     "cascode": {"w_um": 4.0, "l_um": 1.0},
     # Cascodes on the tail and on the fold mirror, whose gates a small diode holds a little more than one
     # VSG under VIN, keep the VIN ripple out of the amplifier. A cascode on the bias source's own branch
-    # made the DC solve fail at the cold corners at 1.5 V, and one on the replica tail lowered PSRR.
+    # made the DC solve fail at slow_cold, 1.5 V, and cascodes on the replica and ramp tails as well
+    # lowered PSRR on the schematic by 0.5 to 1.6 dB.
     "supply_cascode": {"l_um": 1.0, "tail_ratio": 4, "fold_ratio": 8, "bias_w_um": 0.5, "bias_l_um": 2.0},
     "miller_pf": 15.0,
     "pi_zero_hz": 25e3,

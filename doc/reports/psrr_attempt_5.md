@@ -32,7 +32,7 @@ We ran the loop-stage deck and the benches on copies of the schematic netlist of
 | the sensed start as built | -65.6 | -65.6, fs_hot | |
 | and cascodes on the tail, replica tail, bias source and ramp tail | -66.5 | -66.4, fast_hot | the loop-stage deck's solve failed at slow_cold |
 | and the fold mirror cascoded too | -71.6 | -71.6, fs_hot | the restart bench read 100% at slow_cold, and psrr there needed the transient step |
-| without the bias source's cascode | -71.4 | -71.4, fs_hot | every solve converged at once |
+| without the bias source's cascode | -71.4 | -71.4, fs_hot | every solve converged at once; psrr -49.4 dB at slow_hot and -51.0 dB at fs_hot |
 | the tail and fold mirror only, as built | -74.0 | -72.8, fast_hot | psrr -50.0 dB at slow_hot and -51.5 dB at fs_hot |
 
 With the sensed start device the start-up and power-up benches settled at every corner, both supplies and both loads (64 runs, the longest 85.6 us at fs_hot, 1.5 V, 20 mA), and the restart bench read at most 0.14% in 32 runs. With the cascodes too, at commit 01c75b9, the same 96 runs settled or read within 0.14%, the longest start 85.5 us. Without the start device the start-up failed at slow_cold and slow_hot, so the fault start_device_removed still has something to catch. The cascodes left the schematic's dropout (46.6 mV at slow_hot) and least phase margin (50.3 against 50.6 deg, fast_hot, 3.6 V, 0.1 mA) about where they were, and added 0.27 uA to the quiescent current.
