@@ -11,7 +11,7 @@ make ldo     # install the package, size, render, netlist, lay out and quick-che
 make test    # the unit tests
 ```
 
-The package and its test extras go into the project's own virtual environment, `.venv`, which every make target, the sign-off's parasitics bench and `.ci/run` use. So an operating system's Python, which refuses `pip install` beside its own packages, serves as well as pyenv or conda. The first target that needs Python makes the environment, and `make install` brings it up to date. On Debian and Ubuntu the environment needs the venv package of the Python in use (`python3.13-venv` for Python 3.13), which `.ci/run` installs where it is missing.
+The package and its test extras go into the project's own virtual environment, `.venv`, which every make target, the sign-off's parasitics bench and `.ci/run` use. So an operating system's Python, which refuses `pip install` beside its own packages, serves as well as one of the user's own, such as pyenv's. The first target that needs Python makes the environment, and `make install` brings it up to date. On Debian and Ubuntu the environment needs the venv package of the Python in use (`python3.13-venv` for Python 3.13), which `.ci/run` installs where it is missing.
 
 `make ldo` runs these steps, which can also be run alone as `make STEP` or `.venv/bin/urban-sizer STEP ldo`:
 
