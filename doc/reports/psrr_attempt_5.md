@@ -28,7 +28,7 @@ We ran the loop-stage deck and the benches on copies of the schematic netlist of
 |---|---|---|---|
 | start device on EN, as in attempt 4 | -49.4 | -49.4, fs_hot | |
 | the same at 0.5 um by 20 um | -65.0 | -65.0, fs_hot | the loop-stage deck's solve failed at slow_cold |
-| the sensed start with a 0.5 um by 20 um sink | -55.6 | -55.6, slow_hot | the sink beat the copy and held the start device on |
+| the sensed start with a 0.5 um by 2 um copy and a 0.5 um by 20 um sink | -55.6 | -55.6, slow_hot | the sink beat the copy and held the start device on |
 | the sensed start as built | -65.6 | -65.6, fs_hot | |
 | and cascodes on the tail, replica tail, bias source and ramp tail | -66.5 | -66.4, fast_hot | the loop-stage deck's solve failed at slow_cold |
 | and the fold mirror cascoded too | -71.6 | -71.6, fs_hot | the restart bench read 100% at slow_cold, and psrr there needed the transient step |
