@@ -42,6 +42,6 @@ In 100 um fingers the netlist has about 4,300 resistors, and the run of commit a
 
 The run of commit 7afaa1d took 33 minutes 52 seconds, of which the sign-off took 32 minutes 28 seconds (spec 20.9 minutes, faults 11.5 minutes), and it ended SIGNOFF OPEN. One solve of its 464 needed a fallback, a line_load sweep at typical, mismatch sample 22, which the second step solved. A solve that needs the transient operating point adds 10 to 15 s to its run, and the second step 3 to 10 s. The parasitics bench and the fault vin_serpentine_doubled run the project's own command, whose folders hold no deck, so their times were not read.
 
-Commit 4f2f6ac added the disabled bench, 32 runs of one operating point (8 corners, two supplies and two loads), and made the project's virtual environment in CI. In two runs at once on clean clones, each held to 4 cores, a disabled run took 3.3 and 3.5 s on the mean, 106 and 111 s of CPU time, and the whole of `.ci/run` took 22 minutes 55 seconds and 22 minutes 53 seconds. We have not run that commit on 2 cores.
+Commit 4f2f6ac added the disabled bench, 32 runs of one operating point (8 corners, two supplies and two loads), and made the project's virtual environment in CI. In two runs at once on clean clones, each held to 4 cores, a disabled run took 3.3 and 3.5 s on the mean, 106 and 111 s of CPU time, and the whole of `.ci/run` took 22 minutes 55 seconds and 22 minutes 53 seconds. We have not run that commit on 2 cores. Commit 3b14311 added the start device, the cascodes and the 40 mismatch runs of psrr_10k_mismatch, and its run on a clean clone with all 8 cores took 21 minutes 31 seconds, of which the sign-off took 19 minutes 32 seconds (spec 6.4 minutes, faults 13.2 minutes).
 
 The extracted netlist is large, so every bench sets `.options klu`. With the Sparse 1.3 solver and 10 um pass fingers one line_load run of the first layout took about 150 s.
