@@ -345,3 +345,23 @@ def test_start_and_line_benches_fail_without_a_netlist(deck):
     with pytest.raises(sim.SimulationError):
         bench.run(f"benches/missing_{deck}", deck, CASES / "nothing.spice", TYPICAL, ["op_fault"],
                   params={"iload": "0.1m"})
+
+
+def test_zero_matches_the_hand_calculation():
+    """10 pF and 159.15 kOhm: 1 / (2 pi R C) = 100.0 kHz."""
+    figures = bench.run("benches/zero", "zero", CASES / "toy_zero.spice", TYPICAL, ["zero_khz", "op_fault"],
+                        params={"iload": "0.1m"})
+    assert figures["op_fault"] == 0
+    assert figures["zero_khz"] == pytest.approx(1 / (2 * math.pi * 159.15e3 * 10e-12) / 1e3, rel=0.01)
+
+
+def test_zero_of_a_branch_whose_resistor_carries_no_current_reads_0():
+    figures = bench.run("benches/zero_shorted", "zero", CASES / "toy_zero_shorted.spice", TYPICAL, ["zero_khz"],
+                        params={"iload": "0.1m"})
+    assert figures["zero_khz"] == 0
+
+
+def test_zero_of_a_block_without_the_mz_net_is_not_printed():
+    with pytest.raises(sim.SimulationError, match="printed no zero_khz"):
+        bench.run("benches/zero_no_mz", "zero", CASES / "toy_zero_no_mz.spice", TYPICAL, ["zero_khz"],
+                  params={"iload": "0.1m"})

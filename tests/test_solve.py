@@ -77,6 +77,7 @@ def test_a_sweep_that_converges_to_the_second_state_fails_every_step():
     ("disabled", "toy_disabled.spice", {"iload": "0.1m"}, 1),
     ("startup", "toy_startup.spice", {"iload": "0.1m"}, 1),
     ("powerup", "toy_startup.spice", {"iload": "0.1m"}, 1),
+    ("zero", "toy_zero.spice", {"iload": "0.1m"}, 1),
 ])
 def test_each_bench_counts_its_solves(deck, toy, params, solves):
     figures = bench.run(f"solve/counts_{deck}", deck, CASES / toy, TYPICAL, ["op_fault", *COUNTS], params=params)
@@ -89,6 +90,7 @@ def test_each_bench_counts_its_solves(deck, toy, params, solves):
     ("quiescent", {"vdd": 3.6}, 2),
     ("loop", {"iload": "0.1m"}, 2),
     ("psrr", {"iload": "20m"}, 1),
+    ("zero", {"iload": "0.1m"}, 1),
 ])
 def test_a_block_with_no_dc_state_fails_every_step_of_every_solve(deck, params, solves):
     figures = bench.run(f"solve/no_state_{deck}", deck, CASES / "toy_no_operating_point.spice", TYPICAL,

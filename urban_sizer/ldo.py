@@ -42,8 +42,13 @@ CHOICES = {
     # made the DC solve fail at slow_cold, 1.5 V, and cascodes on the replica and ramp tails as well
     # lowered PSRR on the schematic by 0.5 to 1.6 dB.
     "supply_cascode": {"l_um": 1.0, "tail_ratio": 4, "fold_ratio": 8, "bias_w_um": 0.5, "bias_l_um": 2.0},
-    "miller_pf": 15.0,
-    "pi_zero_hz": 25e3,
+    "miller_pf": 3.76,
+    # The nulling resistor's Miller side is shunted by a triode NMOS whose gate follows a copy of the pass
+    # current through a long diode, which stands on a copy of the d_ref level. The zero moves from near
+    # light_hz at no load to near heavy_hz at full load. With the switch on the d_ref side, ngspice's DC
+    # solve failed at 13 of 80 loop points at 3.6 V on the schematic; on the Miller side it failed none.
+    "zero": {"heavy_hz": 116e3, "light_hz": 33e3, "sense_ratio": 26_700, "diode_w_um": 0.5, "diode_l_um": 9.0,
+             "switch_w_um": 1.0, "switch_l_um": 4.0},
     "gate_conductance": 33e-6,
     "gate_ratio": 266.7,
     # The driver's source resistor lowers its transconductance at 20 mA, where the crossover would
@@ -224,10 +229,20 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     devices["fold_mirror_cascode"] = mos("sg13_hv_pmos", fold_cascode_w, supply_cascode["l_um"], 2)
     devices["source_cascode"] = mos("sg13_hv_pmos", fold_cascode_w, supply_cascode["l_um"], 2)
 
-    # Miller compensation
+    # Miller compensation with a zero that follows the load
     miller = choices["miller_pf"] * 1e-12
-    zero_resistor = 1 / (2 * math.pi * choices["pi_zero_hz"] * miller)
-    resistors["zero"] = resistor(zero_resistor, 0.5, unit_max)
+    zero = choices["zero"]
+    fixed_resistor = 1 / (2 * math.pi * zero["heavy_hz"] * miller)
+    switched_resistor = 1 / (2 * math.pi * zero["light_hz"] * miller) - fixed_resistor
+    if switched_resistor <= 0:
+        raise SizingError("the light-load zero must lie below the full-load zero")
+    resistors["zero"] = resistor(fixed_resistor, 0.5, unit_max)
+    resistors["zero_switched"] = resistor(switched_resistor, 0.5, unit_max)
+    devices["zero_diode"] = mos("sg13_lv_nmos", zero["diode_w_um"], zero["diode_l_um"])
+    devices["zero_switch"] = mos("sg13_lv_nmos", zero["switch_w_um"], zero["switch_l_um"])
+    devices["zero_level"] = mos("sg13_lv_nmos", load["w_um"], load["l_um"])
+    diode_current = branch * choices["diode_share"]
+    devices["zero_source"] = mos("sg13_hv_pmos", mirror_w * diode_current / bias, mirror["l_um"])
 
     # Pass device
     pass_device = size_pass(specification, fit, choices)
@@ -236,6 +251,7 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     gate_resistor = 1 / choices["gate_conductance"]
     resistors["gate"] = resistor(gate_resistor, 0.5, unit_max)
     resistors["drive"] = resistor(choices["driver"]["degeneration_ohm"], choices["driver"]["degeneration_w_um"], unit_max)
+    devices["zero_sense"] = mos("sg13_hv_pmos", pass_device["w_total_um"] / zero["sense_ratio"], choices["pass"]["l_um"])
     diode_w = pass_device["w_total_um"] / choices["gate_ratio"]
     diode_fingers = max(1, round(diode_w / choices["pass"]["finger_um"]))
     devices["gate_diode"] = mos("sg13_hv_pmos", diode_w, choices["pass"]["l_um"], diode_fingers)
@@ -303,6 +319,7 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
         "start_ua": start_sink,
         "first_stage_ua": tail + bias,
         "cascode_bias_ua": bias,
+        "zero_ua": diode_current + light / zero["sense_ratio"],
         "second_stage_ua": 2 * second,
         "driver_ua": vsg_light / gate_resistor + light / choices["gate_ratio"],
         "hold_ua": bias + reference_current,

@@ -348,6 +348,14 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     p5 = vin - fold_diode.gate_for(folded)
     fold_low = mos("fold_cascode").source_for(folded, s1, p5)
 
+    # The zero's switch stands at the d_ref level with the gate of a diode that carries a copy of the pass
+    # current, so its channel conductance at zero drain voltage follows the load.
+    sense = passing.current(vsg, pass_source, pass_drain) * need(point, "devices", "zero_sense", "w_um") / passing.w_um
+    zero_vgs = mos("zero_diode").gate_for(sense)
+    switch = mos("zero_switch")
+    step = 1e-4
+    zero_switch = (switch.current(zero_vgs, 0.0, step) - switch.current(zero_vgs, 0.0, -step)) / (2 * step)
+
     # The ramp buffer holds REF_RAMP as a unity follower, through 1/gm of its pair.
     ramp_out = mos("ramp_out")
     ramp_gate = ramp_out.gate_for(bias * mirror(point, "ramp_tail", "bias_diode") / 2, 0.0, 1.0)
@@ -358,7 +366,7 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     internal = tuple(node for node in (source_node, drain_node) if node in (PASS_SOURCE, PASS_DRAIN))
     if held:
         internal += ("dd", "vc")
-    network = Network(NODES + internal)
+    network = Network(NODES + internal + ("zmid",))
     network.mos(drain_node, "gate", source_node, "vin", small_signal(passing, vsg, pass_source, pass_drain))
     if source_metal > 0:
         network.resistor("vin", PASS_SOURCE, source_metal)
@@ -401,7 +409,9 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     network.mos("p5", "p5", "vin", "vin", small_signal(fold_diode, vin - p5, 0.0, vin - p5))
     network.mos("ea_out", "p5", "vin", "vin", small_signal(mos("source"), vin - p5, 0.0, vin - ea_out))
     network.capacitor("ea_out", "mz", need(point, "capacitors", "miller", "pf") * 1e-12)
-    network.resistor("mz", "d_ref", kohm("zero"))
+    network.resistor("mz", "zmid", kohm("zero_switched"))
+    network.resistor("zmid", "d_ref", kohm("zero"))
+    network.conductance("mz", "zmid", zero_switch)
 
     for node, value in (wiring or {}).items():
         if node not in network.nodes:
@@ -412,7 +422,8 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
 
     figures = {"bias_ua": bias * 1e6, "tail_ua": tail_current * 1e6, "diode_ua": diode_current * 1e6,
                "second_stage_ua": second * 1e6, "drive_ua": drive_current * 1e6, "vsg_v": vsg,
-               "ea_out_v": ea_out, "pass_source_v": pass_source, "pass_drain_v": pass_drain}
+               "ea_out_v": ea_out, "pass_source_v": pass_source, "pass_drain_v": pass_drain,
+               "zero_sense_ua": sense * 1e6, "zero_switch_kohm": 1e-3 / zero_switch}
     return network, figures
 
 

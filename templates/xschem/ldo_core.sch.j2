@@ -20,6 +20,8 @@
 {{ draw.opin("REF_RAMP", 6) }}
 {{ draw.opin("EA_OUT", 7) }}
 {{ draw.opin("GATE", 8) }}
+{{ draw.opin("mz", 9) }}
+{{ draw.opin("d_ref", 10) }}
 
 {#- bias #}
 {{ device("MBIAS_DIODE", 0, 0, d="pb", g="pb", s="VIN", b="VIN") }}
@@ -74,7 +76,13 @@
 
 {#- Miller compensation #}
 {{ draw.cap_cmim("CMILLER", x=0, y=7, w=design.capacitors.miller.side_um, l=design.capacitors.miller.side_um, plus="EA_OUT", minus="mz") }}
-{{ chain("RZERO", 1, 7, top="mz", bottom="d_ref") }}
+{{ chain("RZERO_SWITCHED", 1, 12, top="mz", bottom="zmid") }}
+{{ chain("RZERO", 1, 13, top="zmid", bottom="d_ref") }}
+{{ device("MZERO_SWITCH", 0, 14, d="mz", g="nz", s="zmid", b="VSS") }}
+{{ device("MZERO_SENSE", 1, 14, d="nz", g="GATE", s="VIN", b="VIN") }}
+{{ device("MZERO_DIODE", 2, 14, d="nz", g="nz", s="dr", b="VSS") }}
+{{ device("MZERO_SOURCE", 3, 14, d="dr", g="pb", s="VIN", b="VIN") }}
+{{ device("MZERO_LEVEL", 4, 14, d="dr", g="dr", s="VSS", b="VSS") }}
 
 {#- gate driver #}
 {{ device("MDRIVE", 0, 8, d="xd", g="EA_OUT", s="xs", b="VSS") }}
