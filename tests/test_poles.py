@@ -2,12 +2,13 @@
 
 import copy
 import math
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from urban_sizer import bench, design, kit, limits, poles, sim
+from urban_sizer import bench, design, kit, limits, parasitics, poles, sim
 
 SPECIFICATION = limits.load("signoff/ldo.limits.toml")
 POINT = design.load(Path("design/ldo.toml"))
@@ -209,8 +210,9 @@ def test_model_agrees_with_the_loop_bench(netlist, load, amps):
 
 
 def without_hold(point: dict) -> dict:
+    # The hold's bias diode stays, because the supply cascodes' bias sink mirrors it too.
     plain = copy.deepcopy(point)
-    for name in ("hold", "hold_reference", "hold_bias", "hold_diode", "hold_sink"):
+    for name in ("hold", "hold_reference", "hold_sink"):
         del plain["devices"][name]
     return plain
 
@@ -249,3 +251,130 @@ def test_a_hold_without_its_reference_current_fails():
     del point["currents"]["hold_reference_ua"]
     with pytest.raises(poles.ModelError):
         poles.predict(point, FIT, "ss_125", 1.5, 20e-3)
+
+
+def cascode_devices(corner: str) -> tuple[poles.Mos, poles.Mos, float]:
+    mos = model_mos(POINT, corner)
+    return mos("fold_diode"), mos("fold_mirror_cascode"), mos("cascode_bias").gate_for(0.8e-6)
+
+
+def test_cascoded_diode_carries_its_current_through_both_devices():
+    diode, cascode, cascode_gate = cascode_devices("tt_27")
+    gate, drain = poles.cascoded_diode(diode, cascode, 1.6e-6, cascode_gate, "fold mirror cascode")
+    assert 0 < drain < gate
+    assert diode.current(gate, 0.0, drain) == pytest.approx(1.6e-6, rel=1e-5)
+    assert cascode.current(cascode_gate, drain, gate) == pytest.approx(1.6e-6, rel=1e-5)
+
+
+def test_a_cascode_gate_near_vin_leaves_no_vsd():
+    diode, cascode, _ = cascode_devices("tt_27")
+    with pytest.raises(poles.ModelError, match="fold mirror cascode"):
+        poles.cascoded_diode(diode, cascode, 1.6e-6, 0.3, "fold mirror cascode")
+    with pytest.raises(poles.ModelError, match="tail cascode"):
+        poles.cascode_source(cascode, 4e-6, 0.3, 1.0, "tail cascode")
+
+
+def test_cascode_bias_mirrors_the_hold_bias():
+    _, bias = poles.build(POINT, FIT, "ss_125", 1.5, 20e-3)
+
+    def ratio(name):
+        return POINT["devices"][name]["w_um"] / POINT["devices"][name]["l_um"]
+
+    copies = ratio("hold_bias") / ratio("bias_diode") * ratio("cascode_sink") / ratio("hold_diode")
+    assert bias["cascode_bias_ua"] == pytest.approx(POINT["currents"]["bias_ua"] * copies)
+    # Each cascode's source lies between VIN and the level of its drain.
+    assert 1.5 > bias["cst_v"] > bias["pc_v"]
+    assert 1.5 > bias["p5t_v"] > bias["p5_v"]
+    assert 1.5 > bias["eat_v"] > bias["ea_out_v"]
+
+
+@pytest.mark.parametrize("path, value", [
+    (("devices", "tail_cascode"), None),
+    (("devices", "fold_mirror_cascode"), None),
+    (("devices", "source_cascode"), None),
+    (("devices", "cascode_bias"), None),
+    (("devices", "cascode_sink"), None),
+    (("devices", "source_cascode", "l_um"), 0.0),
+    (("devices", "cascode_sink", "w_um"), "2u"),
+])
+def test_a_design_point_without_its_supply_cascodes_fails(path, value):
+    point = copy.deepcopy(POINT)
+    table = point
+    for key in path[:-1]:
+        table = table[key]
+    if value is None:
+        del table[path[-1]]
+    else:
+        table[path[-1]] = value
+    with pytest.raises(poles.ModelError, match=path[-1]):
+        poles.predict(point, FIT, "ss_125", 1.5, 20e-3)
+
+
+# The loop bench sweeps 20 points a decade from 1 mHz, which puts 10 kHz at index 140.
+EXTRACTED_POINTS = [("slow_hot", 1.5), ("fast_cold", 3.6)]
+EXTRACTED_LOADS = ["0.1m", "0.5m", "20m"]
+LOOP_GAIN_10K = ["let loop_gain_10k_db = gain_db[140]", "let loop_gain_10k_hz = hertz[140]",
+                 "print loop_gain_10k_db loop_gain_10k_hz"]
+EXTRACTED_FIGURES = ["loop_gain_10k_db", "pm_deg", "crossover_hz"]
+TOLERANCE = {"loop_gain_10k_db": {"abs": 3.0}, "pm_deg": {"abs": 10.0}, "crossover_hz": {"rel": 0.30}}
+
+# Pieces of VIN and VOUT, and the bench's ESR node, have no net of their own in the extraction.
+MODEL_ONLY = {"esr", poles.PASS_SOURCE, poles.PASS_DRAIN}
+
+
+def extracted_wiring(extraction: Path, nodes: tuple[str, ...]) -> dict[str, float]:
+    """Wiring capacitance of each model node, from the net that the extraction names xcore_NODE or NODE."""
+    totals = parasitics.wiring(parasitics.read(extraction))
+    wiring = {}
+    for node in nodes:
+        if node in MODEL_ONLY:
+            continue
+        spellings = [name for name in (f"xcore_{node}", node) if name in totals]
+        if len(spellings) != 1:
+            raise parasitics.ParasiticsError(f"{extraction}: node {node} is extracted as {spellings or 'no net'}")
+        wiring[node] = totals[spellings[0]]
+    return wiring
+
+
+@pytest.fixture(scope="module")
+def extracted_loop(extracted):
+    """Predicted and simulated loop figures at each corner point and load, by (corner name, load)."""
+    jobs, predicted = {}, {}
+    with ProcessPoolExecutor(max_workers=4) as pool:
+        for name, supply in EXTRACTED_POINTS:
+            corner = SPECIFICATION.corner(name)
+            key = f"{corner.process}_{corner.temp:g}"
+            for load in EXTRACTED_LOADS:
+                amps = limits.parse_value(load)
+                network, _ = poles.build(POINT, FIT, key, supply, amps)
+                wiring = extracted_wiring(extracted, network.nodes)
+                predicted[name, load] = poles.predict(POINT, FIT, key, supply, amps, wiring=wiring)
+                jobs[name, load] = pool.submit(
+                    bench.run, f"poles/extracted_{supply:g}v_{load}", "loop", extracted, corner,
+                    ["pm_deg", "crossover_hz", "crossings", "op_fault", "positive_feedback", "loop_gain_10k_db",
+                     "loop_gain_10k_hz"],
+                    params={"vdd": supply, "iload": load}, extra=LOOP_GAIN_10K)
+        simulated = {where: job.result() for where, job in jobs.items()}
+
+    # The bench reads the least margin of every fall through 0 dB and the model the first, so only one may fall.
+    for where, figures in simulated.items():
+        if figures["op_fault"] or figures["positive_feedback"] or not figures["crossover_hz"] > 0:
+            raise sim.SimulationError(f"the loop bench at {where} has no margin to compare: {figures}")
+        if figures["crossings"] != 1:
+            raise sim.SimulationError(f"the loop gain at {where} falls through 0 dB {figures['crossings']:g} times")
+        if figures["loop_gain_10k_hz"] != pytest.approx(1e4, rel=1e-6):
+            raise sim.SimulationError(f"the loop bench's point 140 is at {figures['loop_gain_10k_hz']} Hz, not 10 kHz")
+    return predicted, simulated
+
+
+def extracted_cases() -> list:
+    return [pytest.param(name, load, figure, id=f"{name}-{supply:g}V-{load}A-{figure}")
+            for name, supply in EXTRACTED_POINTS for load in EXTRACTED_LOADS for figure in EXTRACTED_FIGURES]
+
+
+@pytest.mark.parametrize("name, load, figure", extracted_cases())
+def test_model_holds_to_the_extracted_block(extracted_loop, name, load, figure):
+    predicted, simulated = extracted_loop
+    model = getattr(predicted[name, load], figure)
+    measured = simulated[name, load][figure]
+    assert model == pytest.approx(measured, **TOLERANCE[figure]), f"model {model:.4g}, extracted {measured:.4g}"

@@ -5,8 +5,9 @@ interpolation of the kit's square-law constants for weak and moderate inversion.
 conductances and gate capacitances then fill a nodal admittance matrix of the whole regulator,
 which is solved on a frequency grid with the loop broken at VSENSE as the loop bench breaks it.
 The pass array's series metal on its VIN and VOUT sides, taken from the design point, adds two
-internal nodes and drops part of VSD and VSG. The poles and zeros are the generalised eigenvalues
-of the same matrices.
+internal nodes and drops part of VSD and VSG. The tail and the fold mirror's two sides sit under
+hv PMOS cascodes whose gates share one diode from VIN, and each cascode's source is a node of its own.
+The poles and zeros are the generalised eigenvalues of the same matrices.
 """
 
 import copy
@@ -55,8 +56,8 @@ EARLY_VOLTAGE = {
 }
 
 CORNER_KEY = re.compile(r"^(tt|ss|ff|sf|fs)_(-?\d+(?:\.\d+)?)$")
-NODES = ("vout", "esr", "vsense", "fb", "ref_ramp", "cs", "sa", "sb", "d_ref", "d_fb", "mz", "ea_out",
-         "sink_low", "fold_low", "p5", "xd", "xs", "gate")
+NODES = ("vout", "esr", "vsense", "fb", "ref_ramp", "cs", "sa", "sb", "d_ref", "d_fb", "mz", "zmid", "ea_out",
+         "sink_low", "fold_low", "p5", "xd", "xs", "gate", "cst", "p5t", "eat", "pc")
 FIXED = ("gnd", "vin")
 PASS_SOURCE, PASS_DRAIN = "pass_source", "pass_drain"
 
@@ -281,6 +282,26 @@ def mirror(point: dict, output: str, reference: str) -> float:
             / (need(point, "devices", reference, "w_um") / need(point, "devices", reference, "l_um")))
 
 
+def cascode_source(cascode: Mos, current: float, gate: float, drain: float, name: str) -> float:
+    """CASCODE's source in volts below VIN at CURRENT, which must leave the device beneath it some VSD."""
+    source = cascode.source_for(current, gate, drain)
+    if not source > 0:
+        raise ModelError(f"the {name} leaves the device beneath it no VSD at {current * 1e6:.4g} uA")
+    return source
+
+
+def cascoded_diode(diode: Mos, cascode: Mos, current: float, cascode_gate: float, name: str) -> tuple[float, float]:
+    """The gate of DIODE, which sits on CASCODE's drain, and DIODE's drain, both in volts below VIN."""
+    drain = diode.gate_for(current)
+    for _ in range(50):
+        gate = diode.gate_for(current, 0.0, drain)
+        moved = cascode_source(cascode, current, cascode_gate, gate, name)
+        if abs(moved - drain) < 1e-7:
+            return gate, moved
+        drain = moved
+    raise ModelError(f"the diode under the {name} did not settle")
+
+
 def build(point: dict, fit: dict, corner: str, vin: float, load: float,
           wiring: dict | None = None) -> tuple[Network, dict]:
     """The regulator's small-signal network at one corner, supply and load, and its bias."""
@@ -332,6 +353,13 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     xs = drive_current * drive_degeneration
     ea_out = drive.gate_for(drive_current, xs, xd)
 
+    # The supply cascodes' gates sit on a diode from VIN, which a copy of the hold bias feeds.
+    hold_bias = bias * mirror(point, "hold_bias", "bias_diode")
+    cascode_current = hold_bias * mirror(point, "cascode_sink", "hold_diode")
+    hn = mos("hold_diode").gate_for(hold_bias)
+    cascode_bias = mos("cascode_bias")
+    pc = vin - cascode_bias.gate_for(cascode_current)
+
     # First stage; the pair's well is its common source.
     pair, load_diode, bleeder, tail = mos("in_ref"), mos("load_ref"), mos("bleed_ref"), mos("tail")
     diode_node = load_diode.gate_for(diode_current)
@@ -344,9 +372,14 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
 
     # Second stage
     sink_low = mos("sink_cascode").source_for(second, s1, ea_out)
-    fold_diode = mos("fold_diode")
-    p5 = vin - fold_diode.gate_for(folded)
+    fold_diode, fold_mirror_cascode = mos("fold_diode"), mos("fold_mirror_cascode")
+    fold_gate, fold_drain = cascoded_diode(fold_diode, fold_mirror_cascode, folded, vin - pc, "fold mirror cascode")
+    p5, p5t = vin - fold_gate, vin - fold_drain
     fold_low = mos("fold_cascode").source_for(folded, s1, p5)
+
+    # The loop balances the second stage, so the source carries the sink's current.
+    source_device, source_cascode = mos("source"), mos("source_cascode")
+    eat = vin - cascode_source(source_cascode, second, vin - pc, vin - ea_out, "source cascode")
 
     # The zero's switch stands at the d_ref level with the gate of a diode that carries a copy of the pass
     # current, so its channel conductance at zero drain voltage follows the load.
@@ -366,7 +399,7 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     internal = tuple(node for node in (source_node, drain_node) if node in (PASS_SOURCE, PASS_DRAIN))
     if held:
         internal += ("dd", "vc")
-    network = Network(NODES + internal + ("zmid",))
+    network = Network(NODES + internal)
     network.mos(drain_node, "gate", source_node, "vin", small_signal(passing, vsg, pass_source, pass_drain))
     if source_metal > 0:
         network.resistor("vin", PASS_SOURCE, source_metal)
@@ -390,8 +423,11 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     network.resistor("xs", "gnd", drive_degeneration)
 
     # The tail's gate follows VIN through the bias diode.
-    tail_gate = tail.gate_for(tail_current, 0.0, vin - common)
-    network.mos("cs", "vin", "vin", "vin", small_signal(tail, tail_gate, 0.0, vin - common))
+    tail_cascode = mos("tail_cascode")
+    cst = vin - cascode_source(tail_cascode, tail_current, vin - pc, vin - common, "tail cascode")
+    tail_gate = tail.gate_for(tail_current, 0.0, vin - cst)
+    network.mos("cst", "vin", "vin", "vin", small_signal(tail, tail_gate, 0.0, vin - cst))
+    network.mos("cs", "pc", "cst", "vin", small_signal(tail_cascode, vin - pc, vin - cst, vin - common))
     bleeder_gate = bleeder.gate_for(bleed, 0.0, diode_node)
     pair_bias = small_signal(pair, common - VREF, branch * degeneration, common - diode_node)
     for side, gate, source, drain in (("ref", "ref_ramp", "sa", "d_ref"), ("fb", "fb", "sb", "d_fb")):
@@ -406,8 +442,12 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     network.mos("ea_out", "gnd", "sink_low", "gnd", small_signal(mos("sink_cascode"), s1, sink_low, ea_out))
     network.mos("fold_low", "d_fb", "gnd", "gnd", small_signal(mos("fold_n"), diode_node, 0.0, fold_low))
     network.mos("p5", "gnd", "fold_low", "gnd", small_signal(mos("fold_cascode"), s1, fold_low, p5))
-    network.mos("p5", "p5", "vin", "vin", small_signal(fold_diode, vin - p5, 0.0, vin - p5))
-    network.mos("ea_out", "p5", "vin", "vin", small_signal(mos("source"), vin - p5, 0.0, vin - ea_out))
+    network.mos("p5t", "p5", "vin", "vin", small_signal(fold_diode, vin - p5, 0.0, vin - p5t))
+    network.mos("p5", "pc", "p5t", "vin", small_signal(fold_mirror_cascode, vin - pc, vin - p5t, vin - p5))
+    network.mos("eat", "p5", "vin", "vin", small_signal(source_device, vin - p5, 0.0, vin - eat))
+    network.mos("ea_out", "pc", "eat", "vin", small_signal(source_cascode, vin - pc, vin - eat, vin - ea_out))
+    network.mos("pc", "pc", "vin", "vin", small_signal(cascode_bias, vin - pc, 0.0, vin - pc))
+    network.mos("pc", "gnd", "gnd", "gnd", small_signal(mos("cascode_sink"), hn, 0.0, pc))
     network.capacitor("ea_out", "mz", need(point, "capacitors", "miller", "pf") * 1e-12)
     network.resistor("mz", "zmid", kohm("zero_switched"))
     network.resistor("zmid", "d_ref", kohm("zero"))
@@ -423,7 +463,9 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     figures = {"bias_ua": bias * 1e6, "tail_ua": tail_current * 1e6, "diode_ua": diode_current * 1e6,
                "second_stage_ua": second * 1e6, "drive_ua": drive_current * 1e6, "vsg_v": vsg,
                "ea_out_v": ea_out, "pass_source_v": pass_source, "pass_drain_v": pass_drain,
-               "zero_sense_ua": sense * 1e6, "zero_switch_kohm": 1e-3 / zero_switch}
+               "zero_sense_ua": sense * 1e6, "zero_switch_kohm": 1e-3 / zero_switch,
+               "cascode_bias_ua": cascode_current * 1e6, "pc_v": pc, "cst_v": cst, "p5_v": p5, "p5t_v": p5t,
+               "eat_v": eat}
     return network, figures
 
 
