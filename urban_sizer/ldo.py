@@ -42,7 +42,9 @@ CHOICES = {
     # made the DC solve fail at slow_cold, 1.5 V, and cascodes on the replica and ramp tails as well
     # lowered PSRR on the schematic by 0.5 to 1.6 dB.
     "supply_cascode": {"l_um": 1.0, "tail_ratio": 4, "fold_ratio": 8, "bias_w_um": 0.5, "bias_l_um": 2.0},
-    "miller_pf": 3.76,
+    # At 3.76 pF the extracted block started with bursts of pass current, up to 48 mA at fast_cold, 20 mA,
+    # against 40 mA; at 6 pF the worst start-up takes 36 mA and PSRR keeps about 8 dB to spare.
+    "miller_pf": 6.0,
     # The nulling resistor's Miller side is shunted by a triode NMOS whose gate follows a copy of the pass
     # current through a long diode, which stands on a copy of the d_ref level. The zero moves from near
     # light_hz at no load to near heavy_hz at full load. With the switch on the d_ref side, ngspice's DC
