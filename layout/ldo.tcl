@@ -73,25 +73,30 @@ pr::device MCASCODE_BIAS sg13_hv_pmos {w 0.5 l 2.0 ng 1} {d pc g pc s VIN b VIN}
 pr::device MCASCODE_SINK sg13_hv_nmos {w 2.0 l 4.0 ng 1} {d pc g hn s VSS b VSS}
 
 pr::device CMILLER1 cap_cmim {w 63.2 l 63.2} {t ea_out b mz}
-pr::device RZERO_SWITCHED1 rppd {w 0.5 l 58.91} {p mz m rzero_switched_1 b VSS}
-pr::device RZERO_SWITCHED2 rppd {w 0.5 l 58.91} {p rzero_switched_1 m rzero_switched_2 b VSS}
-pr::device RZERO_SWITCHED3 rppd {w 0.5 l 58.91} {p rzero_switched_2 m rzero_switched_3 b VSS}
-pr::device RZERO_SWITCHED4 rppd {w 0.5 l 58.91} {p rzero_switched_3 m rzero_switched_4 b VSS}
-pr::device RZERO_SWITCHED5 rppd {w 0.5 l 58.91} {p rzero_switched_4 m rzero_switched_5 b VSS}
-pr::device RZERO_SWITCHED6 rppd {w 0.5 l 58.91} {p rzero_switched_5 m rzero_switched_6 b VSS}
-pr::device RZERO_SWITCHED7 rppd {w 0.5 l 58.91} {p rzero_switched_6 m rzero_switched_7 b VSS}
-pr::device RZERO_SWITCHED8 rppd {w 0.5 l 58.91} {p rzero_switched_7 m rzero_switched_8 b VSS}
-pr::device RZERO_SWITCHED9 rppd {w 0.5 l 58.91} {p rzero_switched_8 m rzero_switched_9 b VSS}
-pr::device RZERO_SWITCHED10 rppd {w 0.5 l 58.91} {p rzero_switched_9 m rzero_switched_10 b VSS}
-pr::device RZERO_SWITCHED11 rppd {w 0.5 l 58.91} {p rzero_switched_10 m rzero_switched_11 b VSS}
-pr::device RZERO_SWITCHED12 rppd {w 0.5 l 58.91} {p rzero_switched_11 m rzero_switched_12 b VSS}
-pr::device RZERO_SWITCHED13 rppd {w 0.5 l 58.91} {p rzero_switched_12 m rzero_switched_13 b VSS}
-pr::device RZERO_SWITCHED14 rppd {w 0.5 l 58.91} {p rzero_switched_13 m rzero_switched_14 b VSS}
-pr::device RZERO_SWITCHED15 rppd {w 0.5 l 58.91} {p rzero_switched_14 m rzero_switched_15 b VSS}
-pr::device RZERO_SWITCHED16 rppd {w 0.5 l 58.91} {p rzero_switched_15 m rzero_switched_16 b VSS}
-pr::device RZERO_SWITCHED17 rppd {w 0.5 l 58.91} {p rzero_switched_16 m rzero_switched_17 b VSS}
-pr::device RZERO_SWITCHED18 rppd {w 0.5 l 58.91} {p rzero_switched_17 m rzero_switched_18 b VSS}
-pr::device RZERO_SWITCHED19 rppd {w 0.5 l 58.91} {p rzero_switched_18 m zmid b VSS}
+pr::device RZERO_SWITCHED1 rppd {w 0.5 l 58.28} {p mz m rzero_switched_1 b VSS}
+pr::device RZERO_SWITCHED2 rppd {w 0.5 l 58.28} {p rzero_switched_1 m rzero_switched_2 b VSS}
+pr::device RZERO_SWITCHED3 rppd {w 0.5 l 58.28} {p rzero_switched_2 m rzero_switched_3 b VSS}
+pr::device RZERO_SWITCHED4 rppd {w 0.5 l 58.28} {p rzero_switched_3 m rzero_switched_4 b VSS}
+pr::device RZERO_SWITCHED5 rppd {w 0.5 l 58.28} {p rzero_switched_4 m rzero_switched_5 b VSS}
+pr::device RZERO_SWITCHED6 rppd {w 0.5 l 58.28} {p rzero_switched_5 m rzero_switched_6 b VSS}
+pr::device RZERO_SWITCHED7 rppd {w 0.5 l 58.28} {p rzero_switched_6 m rzero_switched_7 b VSS}
+pr::device RZERO_SWITCHED8 rppd {w 0.5 l 58.28} {p rzero_switched_7 m rzero_switched_8 b VSS}
+pr::device RZERO_SWITCHED9 rppd {w 0.5 l 58.28} {p rzero_switched_8 m rzero_switched_9 b VSS}
+pr::device RZERO_SWITCHED10 rppd {w 0.5 l 58.28} {p rzero_switched_9 m rzero_switched_10 b VSS}
+pr::device RZERO_SWITCHED11 rppd {w 0.5 l 58.28} {p rzero_switched_10 m rzero_switched_11 b VSS}
+pr::device RZERO_SWITCHED12 rppd {w 0.5 l 58.28} {p rzero_switched_11 m rzero_switched_12 b VSS}
+pr::device RZERO_SWITCHED13 rppd {w 0.5 l 58.28} {p rzero_switched_12 m rzero_switched_13 b VSS}
+pr::device RZERO_SWITCHED14 rppd {w 0.5 l 58.28} {p rzero_switched_13 m rzero_switched_14 b VSS}
+pr::device RZERO_SWITCHED15 rppd {w 0.5 l 58.28} {p rzero_switched_14 m rzero_switched_15 b VSS}
+pr::device RZERO_SWITCHED16 rppd {w 0.5 l 58.28} {p rzero_switched_15 m rzero_switched_16 b VSS}
+pr::device RZERO_SWITCHED17 rppd {w 0.5 l 58.28} {p rzero_switched_16 m rzero_switched_17 b VSS}
+pr::device RZERO_SWITCHED18 rppd {w 0.5 l 58.28} {p rzero_switched_17 m rzero_switched_18 b VSS}
+pr::device RZERO_SWITCHED19 rppd {w 0.5 l 58.28} {p rzero_switched_18 m rzero_switched_19 b VSS}
+pr::device RZERO_SWITCHED20 rppd {w 0.5 l 58.28} {p rzero_switched_19 m rzero_switched_20 b VSS}
+pr::device RZERO_SWITCHED21 rppd {w 0.5 l 58.28} {p rzero_switched_20 m rzero_switched_21 b VSS}
+pr::device RZERO_SWITCHED22 rppd {w 0.5 l 58.28} {p rzero_switched_21 m rzero_switched_22 b VSS}
+pr::device RZERO_SWITCHED23 rppd {w 0.5 l 58.28} {p rzero_switched_22 m rzero_switched_23 b VSS}
+pr::device RZERO_SWITCHED24 rppd {w 0.5 l 58.28} {p rzero_switched_23 m zmid b VSS}
 pr::device RZERO1 rppd {w 0.5 l 55.63} {p zmid m rzero_1 b VSS}
 pr::device RZERO2 rppd {w 0.5 l 55.63} {p rzero_1 m rzero_2 b VSS}
 pr::device RZERO3 rppd {w 0.5 l 55.63} {p rzero_2 m rzero_3 b VSS}
@@ -100,9 +105,9 @@ pr::device RZERO5 rppd {w 0.5 l 55.63} {p rzero_4 m rzero_5 b VSS}
 pr::device RZERO6 rppd {w 0.5 l 55.63} {p rzero_5 m rzero_6 b VSS}
 pr::device RZERO7 rppd {w 0.5 l 55.63} {p rzero_6 m rzero_7 b VSS}
 pr::device RZERO8 rppd {w 0.5 l 55.63} {p rzero_7 m d_ref b VSS}
-pr::device MZERO_SWITCH sg13_lv_nmos {w 1.0 l 4.0 ng 1} {d mz g nz s zmid b VSS}
+pr::device MZERO_SWITCH sg13_hv_nmos {w 1.0 l 4.0 ng 1} {d mz g nz s zmid b VSS}
 pr::device MZERO_SENSE sg13_hv_pmos {w 0.6 l 0.45 ng 1} {d nz g gate s VIN b VIN}
-pr::device MZERO_DIODE sg13_lv_nmos {w 0.5 l 9.0 ng 1} {d nz g nz s dr b VSS}
+pr::device MZERO_DIODE sg13_hv_nmos {w 0.5 l 9.0 ng 1} {d nz g nz s dr b VSS}
 pr::device MZERO_SOURCE sg13_hv_pmos {w 0.49 l 2.0 ng 1} {d dr g pb s VIN b VIN}
 pr::device MZERO_LEVEL sg13_lv_nmos {w 2.0 l 3.0 ng 1} {d dr g dr s VSS b VSS}
 
@@ -195,7 +200,7 @@ pr::row {TIE_VSS2 MBLEED_REF1 MBLEED_REF2 MBLEED_REF3 MREPLICA_DIODE1 MZERO_LEVE
 pr::row {TIE_VSS3 MBLEED_FB1 MBLEED_FB2 MBLEED_FB3 MREPLICA_DIODE2 MZERO_SWITCH}
 pr::row {TIE_VSS4 MLOAD_DUMMY1 MLOAD_REF1 MLOAD_FB1 MLOAD_FB2 MLOAD_REF2 MLOAD_DUMMY2 MSINK MFOLD_N MSINK_CASCODE MFOLD_CASCODE MEA_OFF MDRIVE MCASCODE MHOLD_SINK MHOLD_DIODE MHOLD_LEAK TIE_VSS5}
 pr::row {TIE_VIN2 MTAIL MTAIL_CASCODE MPAIR_DUMMY1 MIN_REF1 MIN_FB1 MIN_FB2 MIN_REF2 MPAIR_DUMMY2 CFEEDFORWARD1 MFOLD_DIODE MFOLD_MIRROR_CASCODE MSOURCE MSOURCE_CASCODE MREPLICA_TAIL MREPLICA_IN MHOLD_BIAS MCASCODE_BIAS MCASCODE_SINK MHOLD_REFERENCE MGATE_OFF MZERO_SENSE MZERO_SOURCE MBIAS_OFF MINV_P MINV_N MSHIFT_N MSHIFT_P TIE_VIN3}
-pr::row {RZERO8 RZERO7 RZERO6 RZERO5 RZERO4 RZERO3 RZERO2 RZERO1 RZERO_SWITCHED19 RZERO_SWITCHED18 RZERO_SWITCHED17 RZERO_SWITCHED16 RZERO_SWITCHED15 RZERO_SWITCHED14 RZERO_SWITCHED13 RZERO_SWITCHED12 RZERO_SWITCHED11 RZERO_SWITCHED10 RZERO_SWITCHED9 RZERO_SWITCHED8 RZERO_SWITCHED7 RZERO_SWITCHED6 RZERO_SWITCHED5 RZERO_SWITCHED4 RZERO_SWITCHED3 RZERO_SWITCHED2 RZERO_SWITCHED1 RDEGEN_REF1 RDEGEN_REF2 RDEGEN_FB1 RDEGEN_FB2  RGATE1 RDRIVE1 MGATE_DIODE RBIAS1 RBIAS2 RBIAS3 RBIAS4 RBIAS5 RBIAS6 RBIAS7 RBIAS8 RBIAS9 RBIAS10 RBIAS11 RBIAS12 RBIAS13 MHOLD} -gap 0.6
+pr::row {RZERO8 RZERO7 RZERO6 RZERO5 RZERO4 RZERO3 RZERO2 RZERO1 RZERO_SWITCHED24 RZERO_SWITCHED23 RZERO_SWITCHED22 RZERO_SWITCHED21 RZERO_SWITCHED20 RZERO_SWITCHED19 RZERO_SWITCHED18 RZERO_SWITCHED17 RZERO_SWITCHED16 RZERO_SWITCHED15 RZERO_SWITCHED14 RZERO_SWITCHED13 RZERO_SWITCHED12 RZERO_SWITCHED11 RZERO_SWITCHED10 RZERO_SWITCHED9 RZERO_SWITCHED8 RZERO_SWITCHED7 RZERO_SWITCHED6 RZERO_SWITCHED5 RZERO_SWITCHED4 RZERO_SWITCHED3 RZERO_SWITCHED2 RZERO_SWITCHED1 RDEGEN_REF1 RDEGEN_REF2 RDEGEN_FB1 RDEGEN_FB2  RGATE1 RDRIVE1 MGATE_DIODE RBIAS1 RBIAS2 RBIAS3 RBIAS4 RBIAS5 RBIAS6 RBIAS7 RBIAS8 RBIAS9 RBIAS10 RBIAS11 RBIAS12 RBIAS13 MHOLD} -gap 0.6
 pr::row {RDUMMY_LEFT1 RTOP1 RTOP2 RTOP3 RTOP4 RTOP5 RTOP6 RTOP7 RTOP8 RTOP9 RTOP10 RTOP11 RTOP12 RTOP13 RTOP14 RTOP15 RTOP16 RBOTTOM1 RBOTTOM2 RBOTTOM3 RBOTTOM4 RBOTTOM5 RBOTTOM6 RBOTTOM7 RBOTTOM8 RBOTTOM9 RBOTTOM10 RBOTTOM11 RBOTTOM12 RBOTTOM13 RBOTTOM14 RBOTTOM15 RBOTTOM16 RDUMMY_RIGHT1 CMILLER1 TIE_VSS6} -gap 0.6
 
 pr::tie {MPAIR_DUMMY1 MPAIR_DUMMY2 MLOAD_DUMMY1 MLOAD_DUMMY2}

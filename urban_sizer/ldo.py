@@ -43,13 +43,16 @@ CHOICES = {
     # lowered PSRR on the schematic by 0.5 to 1.6 dB.
     "supply_cascode": {"l_um": 1.0, "tail_ratio": 4, "fold_ratio": 8, "bias_w_um": 0.5, "bias_l_um": 2.0},
     # At 3.76 pF the extracted block started with bursts of pass current, up to 48 mA at fast_cold, 20 mA,
-    # against 40 mA; at 6 pF the worst start-up takes 36 mA and PSRR keeps about 8 dB to spare.
+    # against 40 mA. At 6 pF PSRR keeps about 8 dB to spare.
     "miller_pf": 6.0,
     # The nulling resistor's Miller side is shunted by a triode NMOS whose gate follows a copy of the pass
     # current through a long diode, which stands on a copy of the d_ref level. The zero moves from near
     # light_hz at no load to near heavy_hz at full load. With the switch on the d_ref side, ngspice's DC
-    # solve failed at 13 of 80 loop points at 3.6 V on the schematic; on the Miller side it failed none.
-    "zero": {"heavy_hz": 116e3, "light_hz": 33e3, "sense_ratio": 26_700, "diode_w_um": 0.5, "diode_l_um": 9.0,
+    # solve needed a fallback or failed at 13 of 80 loop points at 3.6 V on the schematic; on the Miller
+    # side it needed none.
+    # The diode and switch are thick-oxide. A thin-oxide switch's gate current, which follows the pass
+    # gate, cost the amplifier 26 dB of gain at fast_hot, 1.5 V, 20 mA after extraction.
+    "zero": {"heavy_hz": 116e3, "light_hz": 28e3, "sense_ratio": 26_700, "diode_w_um": 0.5, "diode_l_um": 9.0,
              "switch_w_um": 1.0, "switch_l_um": 4.0},
     "gate_conductance": 33e-6,
     "gate_ratio": 266.7,
@@ -240,8 +243,8 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
         raise SizingError("the light-load zero must lie below the full-load zero")
     resistors["zero"] = resistor(fixed_resistor, 0.5, unit_max)
     resistors["zero_switched"] = resistor(switched_resistor, 0.5, unit_max)
-    devices["zero_diode"] = mos("sg13_lv_nmos", zero["diode_w_um"], zero["diode_l_um"])
-    devices["zero_switch"] = mos("sg13_lv_nmos", zero["switch_w_um"], zero["switch_l_um"])
+    devices["zero_diode"] = mos("sg13_hv_nmos", zero["diode_w_um"], zero["diode_l_um"])
+    devices["zero_switch"] = mos("sg13_hv_nmos", zero["switch_w_um"], zero["switch_l_um"])
     devices["zero_level"] = mos("sg13_lv_nmos", load["w_um"], load["l_um"])
     diode_current = branch * choices["diode_share"]
     devices["zero_source"] = mos("sg13_hv_pmos", mirror_w * diode_current / bias, mirror["l_um"])
