@@ -44,11 +44,14 @@ while index < length(vin)
 end
 let tail_ua_top = 1e6 * tail[0]
 let replica_ua_top = 1e6 * replica[0]
+let share_ref_top = share_ref[0]
+let share_fb_top = share_fb[0]
 let diode_share_top = min(share_ref[0], share_fb[0])
 let vin_dropout = vin[last]
 let tail_ua_dropout = 1e6 * tail[last]
 let replica_ua_dropout = 1e6 * replica[last]
 let diode_share_dropout = min(share_ref[last], share_fb[last])
 print tail_ua_top replica_ua_top diode_share_top vin_dropout tail_ua_dropout replica_ua_dropout diode_share_dropout
+print share_ref_top share_fb_top
 .endc
 .end

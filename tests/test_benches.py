@@ -365,3 +365,9 @@ def test_zero_of_a_block_without_the_mz_net_is_not_printed():
     with pytest.raises(sim.SimulationError, match="printed no zero_khz"):
         bench.run("benches/zero_no_mz", "zero", CASES / "toy_zero_no_mz.spice", TYPICAL, ["zero_khz"],
                   params={"iload": "0.1m"})
+
+
+def test_disabled_bench_fails_on_a_garbled_netlist():
+    with pytest.raises(sim.SimulationError):
+        bench.run("benches/garbled_disabled", "disabled", CASES / "garbled_netlist.spice", TYPICAL, ["vout_mv"],
+                  params={"iload": "0.1m"})

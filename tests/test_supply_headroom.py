@@ -26,3 +26,25 @@ def test_diode_share_at_the_top_of_the_sweep_is_the_planned_one(netlist):
 def test_study_fails_without_a_netlist():
     with pytest.raises(sim.SimulationError):
         bench.deck(DECK, Path("tests/cases/nothing.spice"), SPECIFICATION.corner("typical"))
+
+
+@pytest.mark.parametrize("weaker", ["bleed_ref", "bleed_fb"])
+def test_diode_share_is_the_lesser_of_the_two_sides(netlist, tmp_path, weaker):
+    """A bleeder at half its width leaves its side's diode a larger share, so the other side is the lesser."""
+    size = POINT["devices"][weaker]
+    text = netlist.read_text()
+    fingers = [line for line in text.splitlines() if line.startswith(f"XM{weaker.upper()} ")]
+    assert len(fingers) == 1
+    edited = tmp_path / "ldo.spice"
+    edited.write_text(text.replace(fingers[0], fingers[0].replace(f"w={size['w_um']:g}u", f"w={size['w_um'] / 2:g}u")))
+    text = bench.deck(DECK, edited, SPECIFICATION.corner("typical"))
+    figures = sim.run(f"supply_headroom/{weaker}_halved", text, FIGURES + ["share_ref_top", "share_fb_top"])
+    weak, strong = ("share_ref_top", "share_fb_top") if weaker == "bleed_ref" else ("share_fb_top", "share_ref_top")
+    assert figures[weak] > 1.2 * figures[strong]
+    assert figures["diode_share_top"] == pytest.approx(figures[strong])
+
+
+def test_study_fails_on_a_garbled_netlist():
+    text = bench.deck(DECK, Path("tests/cases/garbled_netlist.spice"), SPECIFICATION.corner("typical"))
+    with pytest.raises(sim.SimulationError):
+        sim.run("supply_headroom/garbled", text, FIGURES)
