@@ -341,8 +341,9 @@ load-following zero, are not built yet.
      - The target is input-referred: the open-loop ea_out ripple less the amplifier's gain at
        10 kHz, under -62 dB at every corner at 1.5 V.
      - ``make loop-stages`` prints the amplifier's input ripple at every corner and both supplies,
-       and ``tests/test_loop_stages.py`` holds it to a hand calculation on a toy loop. The fifth PSRR
-       attempt report gives the table after extraction.
+       and ``tests/test_loop_stages.py`` holds it to a hand calculation on a toy loop and holds a fresh
+       extraction to -62 dB at every corner at 1.5 V, where slow_hot misses by 1.0 dB and stands in
+       ``signoff/pending``. The fifth and sixth PSRR attempt reports give the table after extraction.
    * - 24
      - A quiet rail for the amplifier has no headroom at 1.5 V, where the tail's drain sits at
        1.06 V at slow_cold.
@@ -366,3 +367,30 @@ load-following zero, are not built yet.
        the schematic, the sign-off's start-up rows, the loop-stage study's input ripple, the fault
        start_device_removed, and ``tests/test_ldo.py`` for the sink's current against a direct
        operating point.
+   * - 22
+     - With a quarter of the Miller capacitor, a zero that follows the load as the square root of a
+       1/2000 copy sits near 40 kHz at 0.5 mA, and the margin at 0.5 mA and 3.6 V at the cold corners
+       falls to about 37 to 48 deg.
+     - major
+     - The zero follows the load weakly, through a 1/26,700 copy of the pass current, and the loop
+       bench runs at 0.5 mA at every corner in the sign-off beside 0.1, 2, 8 and 20 mA.
+     - The sign-off's phase_margin row at every corner, both supplies and five loads, and the zero
+       bench's zero_frequency row at 0.1, 0.5 and 20 mA. The loop bench at 0.2, 0.5 and 1 mA at
+       slow_cold, sf_cold and fast_cold_wcs, 3.6 V, outside CI, is in the sixth PSRR attempt report.
+   * - 27
+     - No fixed nulling resistor keeps 45 deg at every load with the smaller Miller capacitor, because
+       light loads want the zero low and heavy loads want it high.
+     - major
+     - The nulling resistor is split. Its Miller side is shunted by a triode hv NMOS whose gate stands
+       on a long hv NMOS diode, fed by the copy of the pass current, on a copy of the d_ref level. With
+       the triode on the d_ref side, as the review drew it, ngspice's DC solve needed a fallback or
+       failed at 13 of 80 loop points at 3.6 V on the schematic; on the Miller side it needed none. The
+       review's lv triode and diode let the triode's gate current, which follows the pass gate, into
+       d_ref, and the amplifier's gain read 61.9 dB at fast_hot, 1.5 V, 20 mA after extraction. The
+       Miller capacitor is 6 pF, not 3.76 pF, because at 3.76 pF the extracted block started with bursts
+       of pass current of up to 48 mA against the start-up and power-up inrush limit of 40 mA.
+     - The zero bench (``benches/zero.sp``) reads where the capacitor's and the resistor's voltages
+       are equal, and ``tests/test_benches.py`` holds it to 1 / (2 pi R C) on a toy. The sign-off's
+       phase_margin, zero_frequency, startup_inrush and powerup_inrush rows, the fault miller_tenth,
+       and ``tests/test_poles.py``, which holds the pole model to a fresh extraction at slow_hot,
+       1.5 V and fast_cold, 3.6 V.

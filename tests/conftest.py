@@ -17,7 +17,7 @@ def netlist(tmp_path_factory) -> Path:
     return schematic.netlist(folder / "xschem" / "ldo.sch", folder / "ldo.spice")
 
 
-@pytest.fixture(scope="module")
+@pytest.fixture(scope="session")
 def extracted(tmp_path_factory) -> Path:
     """A fresh signoff extraction of build/ldo.gds, drawn anew from the committed views first."""
     if shutil.which("signoff") is None:

@@ -1,10 +1,11 @@
-"""The loop-stages study deck on toy loops and on the schematic netlist, and its runner."""
+"""The loop-stages study deck on toy loops, the schematic netlist and a fresh extraction, and its runner."""
 
 import cmath
 import importlib.util
 import math
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -138,3 +139,30 @@ def test_a_run_out_of_regulation_prints_no_figures():
     line = runner.table_line("typical", 1.5, {**figures, "op_fault": 1})
     assert "out of regulation" in line
     assert line.count("|") == 15
+
+
+INPUT_RIPPLE_TARGET_DB = -62.0
+
+
+@pytest.fixture(scope="module")
+def extracted_ripples(extracted) -> dict[str, dict[str, float]]:
+    """The loop-stage deck on a fresh extraction at every corner, 1.5 V and 20 mA."""
+    with ProcessPoolExecutor(max_workers=4) as pool:
+        jobs = {corner.name: pool.submit(study, "extracted", extracted, corner, RIPPLES + ["op_fault"],
+                                         {"vdd": LOW_LINE, "iload": "20m"})
+                for corner in SPECIFICATION.corners}
+        return {name: job.result() for name, job in jobs.items()}
+
+
+# slow_hot misses by 1.0 dB (-61.0 dB on the extraction of commit 6a3d0ff), which the pending list carries.
+RIPPLE_MISSES = {"slow_hot": "-61.0 dB against -62 dB after extraction"}
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(corner.name, marks=pytest.mark.xfail(strict=True, reason=RIPPLE_MISSES[corner.name]))
+    if corner.name in RIPPLE_MISSES else corner.name
+    for corner in SPECIFICATION.corners])
+def test_amplifier_input_ripple_after_extraction_meets_its_target(extracted_ripples, corner):
+    figures = extracted_ripples[corner]
+    assert figures["op_fault"] == 0
+    assert figures["amplifier_input_ripple_10k_db"] < INPUT_RIPPLE_TARGET_DB, shown(figures, RIPPLES)

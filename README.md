@@ -47,6 +47,7 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs on the 
 | startup | peak_error_pct, settle_error_pct, settle_time_us, inrush_ma | EN steps at 1 us with VIN at the supply, for the project's own start-up rows |
 | powerup | peak_error_pct, settle_error_pct, settle_time_us, inrush_ma | VIN rises from 0 V to the supply in 10 us with EN high, for the project's own power-up rows |
 | line_step | line_step_error_pct, line_step_dip_pct | VIN falls from 3.6 to 1.5 V in 10 us, and the largest VOUT error over the last 10 us of the 50 us after is read, for the project's own row line_step_error |
+| zero | zero_khz | the frequency at which the Miller capacitor's voltage equals its nulling resistor's, read from the loop bench's voltage injection at 0.1, 0.5 and 20 mA, for the project's stretch row zero_frequency |
 | parasitics | worst_wiring_ff, vin_side_error_pct, vout_side_error_pct | `urban-sizer parasitics` on the extracted netlist: the wiring capacitance of each high-impedance amplifier node, and the pass array's series resistance on each side from an operating point at 20 mA, for the project's own rows node_wiring, pass_vin_side and pass_vout_side |
 
 Every load folds back below 0.2 V, so a starved pass device gives a failing number and not a voided run. The tests in `tests/test_benches.py` run each bench on a toy regulator whose figures follow from a hand calculation, and `tests/test_review.py` runs the design review's headroom and starved-pass cases on the schematic netlist.
@@ -68,6 +69,7 @@ When gmin and source stepping both fail, ngspice falls back to a short transient
 | startup, powerup | peak_error_pct = settle_error_pct = 100, settle_time_us = the whole 249 us, inrush_ma = 1000 |
 | line_step | both figures 100 |
 | disabled | vout_mv = 1200 and vin_current_ua = 1000, where no DC state is found |
+| zero | zero_khz = 0, and 0 too where the two voltages never cross between 100 Hz and 100 MHz |
 
 The benches start the DC solve from the regulated point with a nodeset, and the restart bench starts it from VOUT = 0.47 V instead. `tests/test_operating_point.py` tests the check alone and feeds every bench toy circuits that cannot regulate.
 
@@ -118,34 +120,34 @@ The rest of the block stands in rows to the right of a strip of Metal4 columns, 
 
 ## Status
 
-The regulator is laid out as a compact block and extracted, with a 16,000 um pass device whose gate diode a cascode holds at the pass device's VSD (the held gate diode note in `doc/reports`). Its bias starts through a device that a copy of the bias current turns off, and the amplifier's tail and fold mirror are cascoded from VIN (the fifth PSRR attempt report). A `.ci/run` run of commit 01c75b9 on a clean clone with Debian's Python 3.13, on 25 December 2026, ended SIGNOFF OPEN. It passed DRC, LVS, extraction and all six planted faults, and its spec rows are met except those listed in `signoff/pending`. None of its 496 solves needed a fallback. The table gives that run.
+The regulator is laid out as a compact block and extracted, with a 16,000 um pass device whose gate diode a cascode holds at the pass device's VSD (the held gate diode note in `doc/reports`). Its bias starts through a device that a copy of the bias current turns off, the amplifier's tail and fold mirror are cascoded from VIN, and a 6 pF Miller capacitor has a nulling resistor whose Miller side a triode on a copy of the pass current shunts, so that the zero follows the load (the fifth and sixth PSRR attempt reports). A `.ci/run` run of commit 6a3d0ff on a clean clone with Debian's Python 3.13 and an empty HOME, on 26 December 2026, ended SIGNOFF OPEN. It passed DRC, LVS, extraction and all six planted faults, and its spec rows are met except those listed in `signoff/pending`. None of its 584 solves needed a fallback. The table gives that run.
 
 | Row | Limit | Worst after extraction | Where |
 |---|---|---|---|
-| vout_accuracy | 1.5 % | 0.212 % | fast_hot |
-| vout_accuracy_mismatch | 1.5 % | 0.691 % | typical, sample 16 of 40 |
-| dropout | 200 mV | 84.1 mV | slow_hot |
-| quiescent_current | 40 uA | 34.6 uA | fast_cold, 3.6 V |
-| phase_margin | 45 deg | 51.3 deg | fast_hot, 3.6 V, 0.1 mA |
-| ea_gain | 60 dB | 70.3 dB | fast_hot, 3.6 V, 0.1 mA |
-| psrr_10k | -50 dB | -48.2 dB, not met | slow_hot, 1.5 V, 20 mA |
-| psrr_10k_mismatch, the project's own | -50 dB | -62.0 dB, from `signoff sim` on a fresh extraction of commit 32a96af | typical, 1.5 V, 20 mA, sample 8 of 40 |
-| dc_restart, the project's own | 1.5 % | 0.212 % | fast_hot, 1.5 V, 20 mA |
-| node_wiring, the project's own | 30 fF | 335.6 fF on nbl, not met | every corner |
+| vout_accuracy | 1.5 % | 0.216 % | fast_hot |
+| vout_accuracy_mismatch | 1.5 % | 0.581 % | typical, sample 40 of 40 |
+| dropout | 200 mV | 84.4 mV | slow_hot |
+| quiescent_current | 40 uA | 34.9 uA | fast_cold, 3.6 V |
+| phase_margin | 45 deg | 51.4 deg | fast_hot, 3.6 V, 0.1 mA |
+| ea_gain | 60 dB | 70.1 dB | fast_hot, 3.6 V, 0.1 mA |
+| psrr_10k | -50 dB | -58.6 dB | slow_hot, 3.6 V, 20 mA |
+| psrr_10k_mismatch, the project's own | -50 dB | -62.7 dB | typical, 1.5 V, 20 mA, sample 4 of 40 |
+| dc_restart, the project's own | 1.5 % | 0.216 % | fast_hot, 1.5 V, 20 mA |
+| node_wiring, the project's own | 30 fF | 346.6 fF on nbl, not met | every corner |
 | pass_vin_side, the project's own | within 20 % of 0.65 Ohm | +1.6 % | fast_hot |
 | pass_vout_side, the project's own | within 20 % of 0.65 Ohm | +0.03 % | fast_hot |
-| startup_peak, the project's own | 1.5 % | 1.19 % | slow_cold, 0.1 mA |
-| startup_settling, the project's own | 1 % | 0.15 % | slow_hot, 20 mA |
-| startup_inrush, the project's own | 40 mA | 23.0 mA | slow_hot, 20 mA |
-| powerup_peak, the project's own | 1.5 % | 0.36 % | slow_cold, 0.1 mA |
-| powerup_settling, the project's own | 1 % | 0.15 % | slow_hot, 20 mA |
-| powerup_inrush, the project's own | 40 mA | 23.1 mA | fast_cold, 20 mA |
-| line_step_error, the project's own | 1.5 % | 0.153 % | slow_hot, 20 mA |
+| startup_peak, the project's own | 1.5 % | 1.11 % | slow_cold, 0.1 mA |
+| startup_settling, the project's own | 1 % | 0.16 % | slow_hot, 20 mA |
+| startup_inrush, the project's own | 40 mA | 25.5 mA | slow_cold, 20 mA |
+| powerup_peak, the project's own | 1.5 % | 0.24 % | slow_cold, 0.1 mA |
+| powerup_settling, the project's own | 1 % | 0.16 % | slow_hot, 20 mA |
+| powerup_inrush, the project's own | 40 mA | 26.6 mA | fast_cold, 20 mA |
+| line_step_error, the project's own | 1.5 % | 0.156 % | slow_hot, 3.6 V, 20 mA |
 | disabled_vout, the project's own | 60 mV | 3.16 mV | fast_hot, 3.6 V, 0.1 mA |
 
-With EN low the block draws at most 1.60 uA from VIN, at fast_hot, 3.6 V, the load's share included. At the project's corner fast_cold_wcs the least phase margin is 53.8 deg. The start-up settles within 77 us at the three start-up corners, and the block is 156,340 um2.
+With EN low the block draws at most 1.60 uA from VIN, at fast_hot, 3.6 V, the load's share included. At the project's corner fast_cold_wcs the phase margin at 3.6 V and 20 mA is 73.6 deg. The zero moves from 28 to 53 kHz at 0.1 mA to 77 to 125 kHz at 20 mA over the corners and supplies (stretch row zero_frequency). The start-up settles within 81 us at the three start-up corners, and the block is 163,574 um2.
 
-PSRR at 10 kHz is met at 3.6 V and at every corner at 1.5 V but slow_hot, where the pass device has only 300 mV across it and the loop gain at 10 kHz is 39.4 dB. Against the run of attempt 4, the start device that lets go raised PSRR at 1.5 V by 6.8 to 17.0 dB, and the cascodes added up to 9.3 dB more at the cold corners. The PSRR attempt reports in `doc/reports` record the five attempts. `signoff/pending` lists this row and every part of the specification that is not built yet.
+PSRR at 10 kHz is met at every corner and supply with 8.6 dB to spare, where attempt 5 read -48.2 dB at slow_hot, 1.5 V. The PSRR attempt reports in `doc/reports` record the six attempts. `signoff/pending` lists every part of the specification that is not met or not built yet.
 
 ## Packages
 

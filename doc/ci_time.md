@@ -44,4 +44,6 @@ The run of commit 7afaa1d took 33 minutes 52 seconds, of which the sign-off took
 
 Commit 4f2f6ac added the disabled bench, 32 runs of one operating point (8 corners, two supplies and two loads), and made the project's virtual environment in CI. In two runs at once on clean clones, each held to 4 cores, a disabled run took 3.3 and 3.5 s on the mean, 106 and 111 s of CPU time, and the whole of `.ci/run` took 22 minutes 55 seconds and 22 minutes 53 seconds. We have not run that commit on 2 cores. Commit 3b14311 added the start device, the cascodes and the 40 mismatch runs of psrr_10k_mismatch, and its run on a clean clone with all 8 cores took 21 minutes 31 seconds, of which the sign-off took 19 minutes 32 seconds (spec 6.4 minutes, faults 13.2 minutes).
 
+Commit 6a3d0ff added the zero bench, 48 runs of one AC analysis, and the pole model's test on a fresh extraction, which draws the layout and extracts it once more. Its run on a clean clone with all 8 cores, beside a few of our own studies, took 27 minutes 32 seconds, of which the tests took 3 minutes 46 seconds and the sign-off 23 minutes 22 seconds (spec 8.6 minutes, faults 14.7 minutes). Two runs of commit 5d0419d at once, each held to 3 cores, took 40 minutes 36 seconds and 39 minutes 41 seconds. We have not run these commits on 2 cores.
+
 The extracted netlist is large, so every bench sets `.options klu`. With the Sparse 1.3 solver and 10 um pass fingers one line_load run of the first layout took about 150 s.

@@ -62,6 +62,18 @@ The project's CI run of commit fae9e6b ended SIGNOFF FAIL on dc_restart, which r
 
 The restart bench now takes steps 0 and 1 of the sequence, which both start from its nodeset at 0.47 V, and never the transient step, which settles where the block starts up. On the toy with two DC states both steps converge to the low state and the bench reads 100% with no transient, as `tests/test_solve.py` shows. We ran the new bench with the same script on seven extractions, four of them new, and the three net orders, 320 runs on 25 December 2026. All read within 0.23% of 1.2 V, and one solve needed the second step, the failing point above.
 
+## Sign-off runs with the load-following zero
+
+The sixth PSRR attempt added the zero bench, 48 runs, so a sign-off run now solves 584 times. We ran `.ci/run` on clean clones with an empty HOME on 26 December 2026.
+
+| Commit | Cores | Verdict | CI (s) | Needed a fallback | Failed | Transient notes |
+|---|---|---|---|---|---|---|
+| a7b962e, thin-oxide zero | 8, beside our own studies | SIGNOFF OPEN | 1,693 | 0 | 0 | 0 |
+| 5d0419d, run B | 3 | SIGNOFF FAIL on DRC | 2,436 | 3, psrr at slow_cold, 3.6 V, 20 mA and two quiescent sweeps at sf_cold, 3.6 V | 0 | 2 |
+| 5d0419d, run C | 3 | SIGNOFF FAIL on DRC | 2,381 | 3, loop and zero at slow_cold, 3.6 V, 0.1 mA | 0 | 2 |
+
+A third run of 5d0419d on 2 cores was stopped once B and C had shown the DRC error, a Metal2 notch that our router drew in the VIN row, which the next commit mended by the order of two devices. In runs B and C every fallback was solved by the second step, and the sign-off noted each first step's transient. `studies/signoff_spread.py` found every figure of the two runs within 0.05 in its unit of the other but the power-up inrush, which spread by 0.149 mA at slow_cold, 20 mA. So the thick-oxide zero did not meet the aim of no such note in either run, at the same cold corners at 3.6 V as before.
+
 ## What the sequence does not do
 
 - A solve that converges to a second DC state keeps it at every step and reads a failing number, as the toy with two DC states shows for psrr and line_load. The restart bench looks for such states from VOUT = 0.47 V.
