@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 # Run the package from this tree, so a planted fault in a copy of the project is what gets built.
 SIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m urban_sizer.cli
 
-.PHONY: ldo install kit size emit netlist layout check test signoff rendered loop-stages pass-stage solve-study clean
+.PHONY: ldo install kit tables size emit netlist layout check test signoff rendered loop-stages pass-stage solve-study clean
 
 ldo: install size emit netlist layout check
 
@@ -29,6 +29,10 @@ $(INSTALLED):
 
 kit: $(INSTALLED)
 	$(SIZER) kit
+
+# gm/ID tables of the four devices at the sizer's corners, into build/tables, outside CI.
+tables: $(INSTALLED)
+	$(SIZER) tables
 
 size: $(INSTALLED)
 	$(SIZER) size $(BLOCK)

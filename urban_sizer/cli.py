@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, limits, sim
+from . import design, limits, sim, tables
 from .equations import SizingError
 from .parasitics import ParasiticsError
 
@@ -15,6 +15,19 @@ def command_kit(arguments) -> None:
     from . import kit
     kit.write(kit.fit_all())
     print(f"wrote {kit.FIT_FILE}")
+
+
+def command_tables(arguments) -> None:
+    devices = arguments.device or list(tables.DEVICES)
+    corners = arguments.corner or tables.corner_keys()
+    lengths = sorted(set(arguments.length)) if arguments.length else tables.design_lengths()
+    command = " ".join(["urban-sizer tables"]
+                       + [f"--device {device}" for device in arguments.device or []]
+                       + [f"--corner {corner}" for corner in arguments.corner or []]
+                       + [f"--length {length:g}" for length in arguments.length or []]
+                       + ([f"--out {arguments.out}"] if arguments.out != str(tables.TABLES) else []))
+    for path in tables.sweep_all(devices, corners, lengths, Path(arguments.out), command, arguments.workers):
+        print(f"wrote {path}")
 
 
 def command_size(arguments) -> None:
@@ -65,6 +78,13 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="urban-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("kit", help="fit square-law constants to the kit's devices").set_defaults(handler=command_kit)
+    sub = commands.add_parser("tables", help="sweep the kit's devices into gm/ID tables")
+    sub.add_argument("--device", action="append", choices=tables.DEVICES, help="device to sweep, all four if not given")
+    sub.add_argument("--corner", action="append", help="corner such as tt_27, the sizer's corners if not given")
+    sub.add_argument("--length", action="append", type=float, help="length in um, the design's lengths if not given")
+    sub.add_argument("--out", default="build/tables", help="folder for the tables")
+    sub.add_argument("--workers", type=int, help="ngspice runs at once, at most the core count")
+    sub.set_defaults(handler=command_tables)
     for name, handler, text in [
         ("size", command_size, "size a block from its limits file"),
         ("emit", command_emit, "render schematics and the layout script from the design point"),
@@ -89,7 +109,8 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         arguments.handler(arguments)
-    except (limits.LimitsError, design.DesignError, sim.SimulationError, SizingError, ParasiticsError) as error:
+    except (limits.LimitsError, design.DesignError, sim.SimulationError, SizingError, ParasiticsError,
+            tables.TableError) as error:
         print(f"urban-sizer: {error}", file=sys.stderr)
         return 1
     return 0
