@@ -26,6 +26,34 @@ The package and its test extras go into the project's own virtual environment, `
 
 The kit fit is not part of `make ldo`, because its result is committed and changes only with the kit.
 
+## gm/ID tables
+
+`make tables` runs `urban-sizer tables`, which sweeps sg13_hv_nmos, sg13_hv_pmos, sg13_lv_nmos and sg13_lv_pmos in ngspice and writes one table for each device and corner into `build/tables`, such as `build/tables/sg13_hv_pmos_ss_125.mat`. The corners are tt_27 and every process and temperature of the limits file's corners, which are the ones the sizer reads from the kit fit. The lengths are every length in `design/ldo.toml`, from the pass device's 0.45 um to 50 um, so a lookup at a length of the design lands on the grid. Each run is one ngspice thread in its own folder under `build/runs/tables`, and the runs share a pool of as many workers as the machine has cores, or fewer with `--workers`. `--device`, `--corner`, `--length` and `--out` make a smaller set. The tables are not committed and neither `make ldo` nor CI builds them.
+
+Each point holds ID, gm, gds, gmb, Cgg, Cgs, Cgd and Vth from the PSP model's operating point, read with `save @device[param]` over DC sweeps. We sweep a 10 um wide device and store every current, conductance and capacitance per um of width.
+
+| Devices | VGS | VDS | VSB |
+|---|---|---|---|
+| sg13_hv_nmos, sg13_hv_pmos | 0 to 3.3 V in 25 mV | 16 values from 0.05 to 3.6 V, closest below 0.3 V | 0 to 1.5 V in 0.25 V |
+| sg13_lv_nmos, sg13_lv_pmos | 0 to 1.5 V in 25 mV | 11 values from 0.05 to 1.5 V | 0 to 0.8 V in 0.2 V |
+
+The PMOS tables hold magnitudes, as the PSP model reports them, so VGS, VDS, VSB, ID and Vth are all positive there too.
+
+A table is a MATLAB struct named after the device, with the fields of the gm/ID starter kit (L, VGS, VDS, VSB, ID, GM, GDS, GMB, CGG, CGS, CGD, VT, W, TEMP in K), and FT besides. pygmid's `Lookup` opens it as it is:
+
+```python
+from pygmid import Lookup
+
+pmos = Lookup("build/tables/sg13_hv_pmos_tt_27.mat")
+pmos.look_up("GM_ID", L=2.0, VGS=0.8, VDS=1.0, VSB=0.0)
+```
+
+The sizer reads the tables through `urban_sizer.tables.Table`, which hands the interpolation to pygmid but fails on a point outside the grid, where pygmid extrapolates without a word, and on a missing or unreadable file. Besides the stored quantities it gives GM_ID in 1/V, ID_W in A/um, GM_GDS, and FT, which is gm/(2 pi Cgg) in Hz. Interpolation is linear on all four axes. That suits the ratios, but not ID itself in weak inversion, and a lookup between two VSB values or two lengths is rougher than one on them, so we keep the grid's VSB values and the design's lengths where we can.
+
+At -40 C the PSP model gives sg13_hv_nmos of 16 um and longer a negative gds at VGS of 1.2 to 2.1 V and VDS of 0.6 to 1.5 V, and the tables keep it as the model gives it. We found it in the tables of commit d41b21c and saw the same gds in an operating point of its own at ff_-40, 50 um, VGS 1.575 V and VDS 0.9 V.
+
+`tests/test_tables.py` holds lookups to ngspice operating points of the same device and size, tests the range check and the file checks, and reads `tests/cases/tables`, a slice of the sg13_lv_nmos table at tt_27.
+
 ## Sign-off
 
 The sign-off is the `signoff` command, a tool the project needs but does not write. `signoff run signoff/ldo.toml` runs DRC, LVS, extraction, every bench at every corner and mismatch sample on the extracted netlist, and the planted faults. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every open item of the specification with its reason.
@@ -149,13 +177,13 @@ PSRR at 10 kHz is met at 3.6 V and at every corner at 1.5 V but slow_hot, where 
 
 ## Packages
 
-The package runs on Python 3.11 or later with numpy, scipy, spicelib and jinja2, all served by PyPI. CI has run it on Python 3.11 and 3.13.
+The package runs on Python 3.11 or later with numpy, scipy, spicelib, jinja2 and pygmid, all served by PyPI. pygmid brings matplotlib, tqdm and psf-utils with it, though the tables use only its `Lookup`. CI has run it on Python 3.11 and 3.13.
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
-| `urban_sizer/` | the package: limits, kit fit, equations, sizer, rendering, ngspice runner, command line |
+| `urban_sizer/` | the package: limits, kit fit, gm/ID tables, equations, sizer, rendering, ngspice runner, command line |
 | `templates/` | Jinja2 templates of the schematics and the Magic layout script |
 | `design/` | the design points and the kit fit (generated, committed) |
 | `xschem/` | the rendered schematics and symbols (generated, committed) |
