@@ -45,3 +45,7 @@ The run of commit 7afaa1d took 33 minutes 52 seconds, of which the sign-off took
 Commit 4f2f6ac added the disabled bench, 32 runs of one operating point (8 corners, two supplies and two loads), and made the project's virtual environment in CI. In two runs at once on clean clones, each held to 4 cores, a disabled run took 3.3 and 3.5 s on the mean, 106 and 111 s of CPU time, and the whole of `.ci/run` took 22 minutes 55 seconds and 22 minutes 53 seconds. We have not run that commit on 2 cores. Commit 3b14311 added the start device, the cascodes and the 40 mismatch runs of psrr_10k_mismatch, and its run on a clean clone with all 8 cores took 21 minutes 31 seconds, of which the sign-off took 19 minutes 32 seconds (spec 6.4 minutes, faults 13.2 minutes).
 
 The extracted netlist is large, so every bench sets `.options klu`. With the Sparse 1.3 solver and 10 um pass fingers one line_load run of the first layout took about 150 s.
+
+## gm/ID tables
+
+CI does not build the gm/ID tables. `urban-sizer tables --workers 4` at commit d9509ff swept all four devices at the seven corners, 28 ngspice runs of one thread each, on 26 December 2026 on an 8-core machine that another CI run's benches shared. Three runs took 18.6, 19.2 and 20.6 s of wall time and 70 to 77 s of CPU time, and wrote 231 MB into `build/tables`. The same sweep with one worker took 75.7 s at commit d41b21c, beside three CI runs. `tests/test_tables.py`, which sweeps a two-length table of sg13_hv_pmos and runs two operating points, took 3.8 s alone.
