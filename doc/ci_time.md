@@ -47,3 +47,7 @@ Commit 4f2f6ac added the disabled bench, 32 runs of one operating point (8 corne
 Commit 6a3d0ff added the zero bench, 48 runs of one AC analysis, and the pole model's test on a fresh extraction, which draws the layout and extracts it once more. Its run on a clean clone with all 8 cores, beside a few of our own studies, took 27 minutes 32 seconds, of which the tests took 3 minutes 46 seconds and the sign-off 23 minutes 22 seconds (spec 8.6 minutes, faults 14.7 minutes). Two runs of commit 5d0419d at once, each held to 3 cores, took 40 minutes 36 seconds and 39 minutes 41 seconds. We have not run these commits on 2 cores.
 
 The extracted netlist is large, so every bench sets `.options klu`. With the Sparse 1.3 solver and 10 um pass fingers one line_load run of the first layout took about 150 s.
+
+## gm/ID tables
+
+CI does not build the gm/ID tables. `urban-sizer tables --workers 4` at commit d9509ff swept all four devices at the seven corners, 28 ngspice runs of one thread each, on 26 December 2026 on an 8-core machine that another CI run's benches shared. Three runs took 18.6, 19.2 and 20.6 s of wall time and 70 to 77 s of CPU time, and wrote 231 MB into `build/tables`. The same sweep with one worker took 75.7 s at commit d41b21c, beside three CI runs. `tests/test_tables.py`, which sweeps a two-length table of sg13_hv_pmos and runs two operating points, took 3.8 s alone.
