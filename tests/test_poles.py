@@ -101,6 +101,19 @@ def test_unknown_corner_key_fails(corner):
         poles.predict(POINT, FIT, corner, 3.6, 20e-3)
 
 
+def edited(point: dict, path: tuple, value) -> dict:
+    """A copy of the design point with the entry at PATH removed where VALUE is None, or else set to VALUE."""
+    copied = copy.deepcopy(point)
+    table = copied
+    for key in path[:-1]:
+        table = table[key]
+    if value is None:
+        del table[path[-1]]
+    else:
+        table[path[-1]] = value
+    return copied
+
+
 @pytest.mark.parametrize("path, value", [
     (("capacitors", "miller"), None),
     (("resistors", "zero", "kohm"), "353k"),
@@ -112,16 +125,8 @@ def test_unknown_corner_key_fails(corner):
     (("pass", "vout_side_ohm"), -0.65),
 ])
 def test_missing_or_garbled_design_point_fails(path, value):
-    point = copy.deepcopy(POINT)
-    table = point
-    for key in path[:-1]:
-        table = table[key]
-    if value is None:
-        del table[path[-1]]
-    else:
-        table[path[-1]] = value
     with pytest.raises(poles.ModelError, match=path[-1]):
-        poles.predict(point, FIT, "tt_27", 3.6, 20e-3)
+        poles.predict(edited(POINT, path, value), FIT, "tt_27", 3.6, 20e-3)
 
 
 def test_supply_at_the_output_voltage_fails():
@@ -298,16 +303,8 @@ def test_cascode_bias_mirrors_the_hold_bias():
     (("devices", "cascode_sink", "w_um"), "2u"),
 ])
 def test_a_design_point_without_its_supply_cascodes_fails(path, value):
-    point = copy.deepcopy(POINT)
-    table = point
-    for key in path[:-1]:
-        table = table[key]
-    if value is None:
-        del table[path[-1]]
-    else:
-        table[path[-1]] = value
     with pytest.raises(poles.ModelError, match=path[-1]):
-        poles.predict(point, FIT, "ss_125", 1.5, 20e-3)
+        poles.predict(edited(POINT, path, value), FIT, "ss_125", 1.5, 20e-3)
 
 
 # The loop bench sweeps 20 points a decade from 1 mHz, which puts 10 kHz at index 140.
