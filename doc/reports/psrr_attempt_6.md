@@ -57,7 +57,7 @@ Each row is one extraction of its own build, and the powerup and startup columns
 | fs_hot | -51.4 | -64.8 | -60.6 |
 | fast_cold_wcs | -68.4 | -61.5 | -61.5 |
 
-The row is met at every corner and supply, the worst -58.6 dB at slow_hot, 3.6 V, so it has left the pending list. The least phase margin is 51.4 deg, at fast_hot, 3.6 V, 0.1 mA, and 73.6 deg at fast_cold_wcs, 3.6 V, 20 mA. The amplifier's gain is 70.1 dB at worst, the quiescent current 34.9 uA, the dropout 84.4 mV, the start-up inrush 25.5 mA at slow_cold, 20 mA and the power-up inrush 26.6 mA at fast_cold, 20 mA. The load-step undershoot rose from 17.9 mV to 26.9 mV at fs_hot. The block is 163,574 um2, 7,234 um2 more than in attempt 5.
+The row is met at every corner and supply, the worst -58.6 dB at slow_hot, 3.6 V, so it has left the pending list. The least phase margin is 51.4 deg, at fast_hot, 3.6 V, 0.1 mA, and 73.6 deg at fast_cold_wcs, 3.6 V, 20 mA. The amplifier's gain is 70.1 dB at worst, the quiescent current 34.9 uA, the dropout 84.4 mV, the start-up inrush 25.5 mA at slow_cold, 20 mA and the power-up inrush 26.6 mA at fast_cold, 20 mA. The load-step undershoot is 26.9 mV at fs_hot, against 17.9 mV with the 3.76 pF capacitor in the first sign-off run of commit 4607dc5. The block is 163,574 um2, 7,234 um2 more than in attempt 5.
 
 The loop-stage report holds the table of this run's extracted netlist. T at 10 kHz and 20 mA is 46.4 dB at slow_hot, 1.5 V (39.4 dB in attempt 5) and 48.0 dB at fs_hot. The amplifier's input ripple at 1.5 V is -61.0 dB at slow_hot, which misses the target of -62 dB by 1.0 dB, and -62.7 to -66.0 dB at the other corners. A test now holds a fresh extraction to that target at every corner, and slow_hot stands in `signoff/pending` as a tests: row.
 
