@@ -96,9 +96,11 @@ while index < points
   let index = index + 1
 end
 
-* amplifier gain at the lowest frequency, from its differential input to ea_out
-let ea_input = {$voltage_run}.v(xdut.ref_ramp) - {$voltage_run}.v(xdut.fb)
-let ea_gain_db = db({$voltage_run}.v(xdut.ea_out)[0] / ea_input[0])
+* Amplifier gain at the lowest frequency, read in the current injection. The voltage injection holds
+* the differential input far below VOUT's swing, so a path from VOUT or the block's ground into ea_out
+* swamps the reading there.
+let ea_input = {$current_run}.v(xdut.ref_ramp) - {$current_run}.v(xdut.fb)
+let ea_gain_db = db({$current_run}.v(xdut.ea_out)[0] / ea_input[0])
 let gate_over_ea_db = db({$voltage_run}.v(xdut.gate)[0] / {$voltage_run}.v(xdut.ea_out)[0])
 let loop_gain_dc_db = gain_db[0]
 

@@ -33,6 +33,17 @@ def test_loop_phase_margin_matches_the_hand_calculation():
     assert figures["gate_over_ea_db"] == pytest.approx(0.0, abs=0.1)
 
 
+
+def test_loop_reads_the_amplifier_gain_beside_a_path_from_vout():
+    """0.5 uS from VOUT into ea_out beside the 1 MOhm load, so R g = 0.5.
+
+    At DC the current injection reads 2 (500 - R g) = 999, and the voltage injection would read
+    1000 / (1 - R g) = 2000, because the loop there holds the differential input far below VOUT's swing.
+    """
+    figures = bench.run("benches/loop_feed", "loop", CASES / "toy_loop_feed.spice", TYPICAL, ["ea_gain_db"],
+                        params={"iload": "0.1m"})
+    assert figures["ea_gain_db"] == pytest.approx(20 * math.log10(999), abs=0.05)
+
 def toy_base(frequency):
     s = 2j * np.pi * frequency
     amplifier = 1000 / (1 + s * 1e6 * 1.5915e-9)

@@ -585,9 +585,9 @@ def predict(point: dict, fit: dict, corner: str = "tt_27", vin: float = 3.6, loa
     for position, frequency in enumerate(FREQUENCIES):
         voltages, _ = solve(network, frequency, {}, (1.0, 0.0))
         tv[position] = -voltages["vout"] / voltages["vsense"]
+        voltages, current = solve(network, frequency, {}, (0.0, 1.0))
         if position == 0:
             ea_gain = abs(voltages["ea_out"] / (voltages["ref_ramp"] - voltages["fb"]))
-        _, current = solve(network, frequency, {}, (0.0, 1.0))
         ti[position] = current / (1 - current)
         voltages, _ = solve(network, frequency, {"vin": 1.0}, None)
         ripple[position] = voltages["vout"]
