@@ -54,6 +54,14 @@ CHOICES = {
     # gate, cost the amplifier 26 dB of gain at fast_hot, 1.5 V, 20 mA after extraction.
     "zero": {"heavy_hz": 116e3, "light_hz": 28e3, "sense_ratio": 26_700, "diode_w_um": 0.5, "diode_l_um": 9.0,
              "switch_w_um": 1.0, "switch_l_um": 4.0},
+    # While VOUT is below about one NMOS threshold, a PMOS from en_hv holds the zero switch on. With the
+    # switch following the pass current, the loop at the start of the ramp beat at about 6 MHz with
+    # bursts of pass current at every corner of the start-up and power-up benches on the schematic.
+    # The detector's input is preset to VIN while disabled: charged from its weak source alone, it took
+    # 5 us at 3.6 V after extraction, and the loop beat until then.
+    "zero_start": {"source_w_um": 0.5, "source_l_um": 2.0, "sense_w_um": 1.0, "sense_l_um": 2.0,
+                   "inverter_w_um": 0.5, "inverter_l_um": 1.0, "sink_w_um": 0.5, "sink_l_um": 8.0,
+                   "pull_w_um": 0.5, "pull_l_um": 1.0, "reset_w_um": 0.5, "reset_l_um": 0.45},
     "gate_conductance": 33e-6,
     "gate_ratio": 266.7,
     # The driver's source resistor lowers its transconductance at 20 mA, where the crossover would
@@ -248,6 +256,14 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     devices["zero_level"] = mos("sg13_lv_nmos", load["w_um"], load["l_um"])
     diode_current = branch * choices["diode_share"]
     devices["zero_source"] = mos("sg13_hv_pmos", mirror_w * diode_current / bias, mirror["l_um"])
+    zero_start = choices["zero_start"]
+    devices["zero_start_source"] = mos("sg13_hv_pmos", zero_start["source_w_um"], zero_start["source_l_um"])
+    devices["zero_start_sense"] = mos("sg13_hv_nmos", zero_start["sense_w_um"], zero_start["sense_l_um"])
+    devices["zero_start_inverter"] = mos("sg13_hv_pmos", zero_start["inverter_w_um"], zero_start["inverter_l_um"])
+    devices["zero_start_sink"] = mos("sg13_hv_nmos", zero_start["sink_w_um"], zero_start["sink_l_um"])
+    devices["zero_start_pull"] = mos("sg13_hv_pmos", zero_start["pull_w_um"], zero_start["pull_l_um"])
+    devices["zero_start_reset"] = mos("sg13_hv_pmos", zero_start["reset_w_um"], zero_start["reset_l_um"])
+    zero_start_current = bias * (zero_start["source_w_um"] / zero_start["source_l_um"]) / (mirror_w / mirror["l_um"])
 
     # Pass device
     pass_device = size_pass(specification, fit, choices)
@@ -291,6 +307,7 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     # cascode is off. Without it ngspice's DC solve of the extracted block failed from the benches' starting
     # point at slow_cold and fast_cold, 3.6 V, and fell back to a transient. It carries under 0.1 uA.
     devices["hold_leak"] = mos("sg13_hv_nmos", hold["leak_w_um"], hold["leak_l_um"])
+    zero_start_current += bias * (zero_start["sink_w_um"] / zero_start["sink_l_um"]) / (hold["sink_w_um"] / hold["sink_l_um"])
     devices["ea_off"] = mos("sg13_hv_nmos", 1.0, 0.45)
 
     # Reference ramp: its tail charges the ramp capacitor from 0 to VREF in the ramp time.
@@ -324,7 +341,7 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
         "start_ua": start_sink,
         "first_stage_ua": tail + bias,
         "cascode_bias_ua": bias,
-        "zero_ua": diode_current + light / zero["sense_ratio"],
+        "zero_ua": diode_current + light / zero["sense_ratio"] + zero_start_current,
         "second_stage_ua": 2 * second,
         "driver_ua": vsg_light / gate_resistor + light / choices["gate_ratio"],
         "hold_ua": bias + reference_current,

@@ -83,6 +83,12 @@
 {{ device("MZERO_DIODE", 2, 14, d="nz", g="nz", s="dr", b="VSS") }}
 {{ device("MZERO_SOURCE", 3, 14, d="dr", g="pb", s="VIN", b="VIN") }}
 {{ device("MZERO_LEVEL", 4, 14, d="dr", g="dr", s="VSS", b="VSS") }}
+{{ device("MZERO_START_SOURCE", 0, 15, d="zs", g="pb", s="VIN", b="VIN") }}
+{{ device("MZERO_START_SENSE", 1, 15, d="zs", g="VOUT", s="VSS", b="VSS") }}
+{{ device("MZERO_START_INVERTER", 2, 15, d="zb", g="zs", s="VIN", b="VIN") }}
+{{ device("MZERO_START_SINK", 3, 15, d="zb", g="hn", s="VSS", b="VSS") }}
+{{ device("MZERO_START_PULL", 4, 15, d="nz", g="zb", s="en_hv", b="VIN") }}
+{{ device("MZERO_START_RESET", 5, 15, d="zs", g="en_hv", s="VIN", b="VIN") }}
 
 {#- gate driver #}
 {{ device("MDRIVE", 0, 8, d="xd", g="EA_OUT", s="xs", b="VSS") }}
