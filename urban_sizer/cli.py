@@ -4,11 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, limits, sim, tables
+from . import design, gain_boost, limits, sim, tables
 from .equations import SizingError
 from .parasitics import ParasiticsError
 
 BLOCKS = ("ldo",)
+STUDIES = ("gain-boost",)
 
 
 def command_kit(arguments) -> None:
@@ -74,6 +75,12 @@ def command_parasitics(arguments) -> None:
         print(line, flush=True)
 
 
+def command_study(arguments) -> None:
+    lines = gain_boost.run(Path(arguments.tables), Path(arguments.design), Path(arguments.report), arguments.workers)
+    for line in lines:
+        print(line)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="urban-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -85,6 +92,13 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_argument("--out", default="build/tables", help="folder for the tables")
     sub.add_argument("--workers", type=int, help="ngspice runs at once, at most the core count")
     sub.set_defaults(handler=command_tables)
+    sub = commands.add_parser("study", help="a design study outside the sign-off")
+    sub.add_argument("study", choices=STUDIES)
+    sub.add_argument("--tables", default=str(tables.TABLES), help="folder of the gm/ID tables")
+    sub.add_argument("--design", default=str(gain_boost.DESIGN), help="design point to read")
+    sub.add_argument("--report", default=str(gain_boost.REPORT), help="report to write")
+    sub.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    sub.set_defaults(handler=command_study)
     for name, handler, text in [
         ("size", command_size, "size a block from its limits file"),
         ("emit", command_emit, "render schematics and the layout script from the design point"),
@@ -110,7 +124,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         arguments.handler(arguments)
     except (limits.LimitsError, design.DesignError, sim.SimulationError, SizingError, ParasiticsError,
-            tables.TableError) as error:
+            tables.TableError, gain_boost.StudyError) as error:
         print(f"urban-sizer: {error}", file=sys.stderr)
         return 1
     return 0
