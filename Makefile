@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 # Run the package from this tree, so a planted fault in a copy of the project is what gets built.
 SIZER := PYTHONPATH=$(CURDIR) $(PYTHON) -m urban_sizer.cli
 
-.PHONY: ldo install kit tables size emit netlist layout check test signoff rendered loop-stages pass-stage solve-study clean
+.PHONY: ldo install kit tables size emit netlist layout check test signoff rendered gain-boost loop-stages pass-stage solve-study clean
 
 ldo: install size emit netlist layout check
 
@@ -59,6 +59,13 @@ test: $(INSTALLED)
 
 signoff:
 	signoff run signoff/$(BLOCK).toml
+
+# The first stage's gain boost on the typical tables of the four devices, in CI with the report in build/.
+GAIN_BOOST_REPORT ?= doc/gain_boost.md
+gain-boost: $(INSTALLED)
+	$(SIZER) tables --device sg13_hv_nmos --device sg13_hv_pmos --device sg13_lv_nmos --device sg13_lv_pmos \
+		--corner tt_27 --workers 2
+	$(SIZER) study gain-boost --report $(GAIN_BOOST_REPORT) --workers 2
 
 # The loop gain by stage on the netlist that the last sign-off run extracted, outside CI.
 loop-stages: $(INSTALLED)
