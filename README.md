@@ -28,7 +28,7 @@ The kit fit is not part of `make ldo`, because its result is committed and chang
 
 ## gm/ID tables
 
-`make tables` runs `urban-sizer tables`, which sweeps sg13_hv_nmos, sg13_hv_pmos, sg13_lv_nmos and sg13_lv_pmos in ngspice and writes one table for each device and corner into `build/tables`, such as `build/tables/sg13_hv_pmos_ss_125.mat`. The corners are tt_27 and every process and temperature of the limits file's corners, which are the ones the sizer reads from the kit fit. The lengths are every length in `design/ldo.toml`, from the pass device's 0.45 um to 50 um, so a lookup at a length of the design lands on the grid. Each run is one ngspice thread in its own folder under `build/runs/tables`, and the runs share a pool of as many workers as the machine has cores, or fewer with `--workers`. `--device`, `--corner`, `--length` and `--out` make a smaller set. The tables are not committed and neither `make ldo` nor CI builds them.
+`make tables` runs `urban-sizer tables`, which sweeps sg13_hv_nmos, sg13_hv_pmos, sg13_lv_nmos and sg13_lv_pmos in ngspice and writes one table for each device and corner into `build/tables`, such as `build/tables/sg13_hv_pmos_ss_125.mat`. The corners are tt_27 and every process and temperature of the limits file's corners, which are the ones the sizer reads from the kit fit. The lengths are every length in `design/ldo.toml`, from the pass device's 0.45 um to 50 um, so a lookup at a length of the design lands on the grid. Each run is one ngspice thread in its own folder under `build/runs/tables`, and the runs share a pool of as many workers as the machine has cores, or fewer with `--workers`. `--device`, `--corner`, `--length` and `--out` make a smaller set. The tables are not committed. `make ldo` does not build them, and CI builds only the tt_27 tables of the four devices, for the gain-boost study.
 
 Each point holds ID, gm, gds, gmb, Cgg, Cgs, Cgd and Vth from the PSP model's operating point, read with `save @device[param]` over DC sweeps. We sweep a 10 um wide device and store every current, conductance and capacitance per um of width.
 
@@ -53,6 +53,14 @@ The sizer reads the tables through `urban_sizer.tables.Table`, which hands the i
 At -40 C the PSP model gives sg13_hv_nmos of 16 um and longer a negative gds at VGS of 1.2 to 2.1 V and VDS of 0.6 to 1.5 V, and the tables keep it as the model gives it. We found it in the tables of commit d41b21c and saw the same gds in an operating point of its own at ff_-40, 50 um, VGS 1.575 V and VDS 0.9 V.
 
 `tests/test_tables.py` holds lookups to ngspice operating points of the same device and size, tests the range check and the file checks, and reads `tests/cases/tables`, a slice of the sg13_lv_nmos table at tt_27.
+
+## Gain-boost study
+
+The first stage's diode loads hand most of their branch current to the bleeders beside them, which lowers the diodes' gm and raises the stage's gain. This is the gain boost of "Technique For A Higher PSRR In The Regulator Low-Dropout Voltage in 90 nm CMOS Technology", section 2.2.1, whose equation (A.5) puts the gain against the unbled stage at sqrt(10/i), with i the diodes' share of the current in tenths. `make gain-boost` checks that equation. It sweeps the tt_27 tables of the four devices into `build/tables` and runs `urban-sizer study gain-boost`, which writes `doc/gain_boost.md` and prints its gain-ratio table and the cases more than 3 dB off. CI runs it after the tests and writes the report into `build/gain_boost.md` instead.
+
+For bleeds of 0.5, 0.8 and 0.9 the study predicts the gain ratio by the square law, sqrt(10/i), by weak inversion, 10/i, and from the tables, with the diode's gm/ID at both current densities and the gds of the pair, the diode and the bleeder. It simulates two stages alone in ngspice at tt, 27 C, the regulator's thin-oxide stage with the sizes of the design point and a thick-oxide stage of the same sizes, with an ideal tail and an ideal bias on the bleeders. Each of the eight runs is one ngspice thread in its own folder under `build/runs/gain_boost`.
+
+In the report, the gain-ratio table gives each prediction and the simulated ratio in dB, and each stage's own gain beside them. Under it stands every case more than 3 dB from the simulation, with its cause. The study splits each error into the diode's gm, the rest of the conductance at the diode node and the pair's gm, reads them from ngspice's operating point, and names each part of more than 0.5 dB with its numbers, such as the diode's gm/ID at each current and its inversion coefficient. The operating-point tables give those numbers for every run. The study fails and writes no report on a missing ngspice or table, on a figure that ngspice did not print or printed as no number, on a run whose diodes miss their share by more than 1%, and on one whose AC gain is not the gain that its operating point gives. `tests/test_gain_boost.py` tests the closed forms, the comparison at the 3 dB edge, the table lookups on the committed slice, and the tables form against ngspice at the drawn bleed.
 
 ## Sign-off
 

@@ -50,4 +50,8 @@ The extracted netlist is large, so every bench sets `.options klu`. With the Spa
 
 ## gm/ID tables
 
-CI does not build the gm/ID tables. `urban-sizer tables --workers 4` at commit d9509ff swept all four devices at the seven corners, 28 ngspice runs of one thread each, on 26 December 2026 on an 8-core machine that another CI run's benches shared. Three runs took 18.6, 19.2 and 20.6 s of wall time and 70 to 77 s of CPU time, and wrote 231 MB into `build/tables`. The same sweep with one worker took 75.7 s at commit d41b21c, beside three CI runs. `tests/test_tables.py`, which sweeps a two-length table of sg13_hv_pmos and runs two operating points, took 3.8 s alone.
+CI builds only the tt_27 tables of the four devices, for the gain-boost study below. `urban-sizer tables --workers 4` at commit d9509ff swept all four devices at the seven corners, 28 ngspice runs of one thread each, on 26 December 2026 on an 8-core machine that another CI run's benches shared. Three runs took 18.6, 19.2 and 20.6 s of wall time and 70 to 77 s of CPU time, and wrote 231 MB into `build/tables`. The same sweep with one worker took 75.7 s at commit d41b21c, beside three CI runs. `tests/test_tables.py`, which sweeps a two-length table of sg13_hv_pmos and runs two operating points, took 3.8 s alone.
+
+## Gain-boost study
+
+CI runs `make gain-boost` after the tests. It sweeps the tt_27 tables of the four devices at every length of the design, four ngspice runs on two workers, and then runs `urban-sizer study gain-boost`, eight ngspice runs of one operating point and one AC point each, on two workers. We ran it three times on a clean `build/` of commit 6a0b144, on 26 December 2026, held to 2 cores with taskset on the 8-core machine beside other simulations, with the project's environment already installed. The three runs took 10.5, 8.9 and 9.9 s of wall time and 15.3 to 17.8 s of CPU time, of which the study itself took 2.0 to 2.3 s, and the sweep wrote 35 MB into `build/tables`. We have not timed the whole of `.ci/run` with the study in it.
