@@ -524,13 +524,17 @@ def commit(report_path: Path) -> str:
     return head.stdout.strip() + (" with uncommitted changes" if changed else "")
 
 
+def numbers(values: list[float]) -> str:
+    words = [f"{value:g}" for value in values]
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def listing(bleeds: list[float]) -> str:
     if not bleeds:
         return "no bleed"
     if len(bleeds) == len(BLEEDS):
         return "every bleed"
-    words = [f"{bleed:g}" for bleed in bleeds]
-    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+    return numbers(bleeds)
 
 
 def verdicts(results: list[StageResult]) -> list[str]:
@@ -671,7 +675,7 @@ def report(results: list[StageResult], source: str, started: datetime, seconds: 
         "the diodes' share of the branch current in tenths. The design point draws the bleeders for a bleed of "
         "0.9, so each diode carries a tenth of its branch.",
         "",
-        f"We predict that ratio three ways for bleeds of {listing(list(BLEEDS))}, and simulate it in ngspice. A "
+        f"We predict that ratio three ways for bleeds of {numbers(list(BLEEDS))}, and simulate it in ngspice. A "
         f"case is a stage, a bleed and a form, and we list every case more than {LIMIT_DB:g} dB from the "
         "simulation.",
         "",
