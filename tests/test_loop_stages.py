@@ -154,8 +154,9 @@ def extracted_ripples(extracted) -> dict[str, dict[str, float]]:
         return {name: job.result() for name, job in jobs.items()}
 
 
-# slow_hot misses by 1.0 dB (-61.0 dB on the extraction of commit 6a3d0ff), which the pending list carries.
-RIPPLE_MISSES = {"slow_hot": "-61.0 dB against -62 dB after extraction"}
+# slow_hot misses by 1.2 dB (-60.8 dB on an extraction of the layout with the zero's start hold), which
+# the pending list carries.
+RIPPLE_MISSES = {"slow_hot": "-60.8 dB against -62 dB after extraction"}
 
 
 @pytest.mark.parametrize("corner", [
