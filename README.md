@@ -75,7 +75,7 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs on the 
 | line_load | vout_error_pct | VIN from 1.5 to 3.6 V at 0.1 and 20 mA, and the load at both ends of VIN |
 | dropout | dropout_mv, vout_peak_error_pct | VIN from 1.5 down to 1.0 V at 20 mA into a sink that folds back below 0.2 V |
 | quiescent | iq_ua, ignd_full_ua | VIN current less the load current at 0.1 and 20 mA |
-| loop | pm_deg, ea_gain_db | loop gain by Middlebrook's double injection between VOUT and VSENSE, and the amplifier's gain from its differential input to ea_out |
+| loop | pm_deg, ea_gain_db | loop gain by Middlebrook's double injection between VOUT and VSENSE, and the amplifier's gain from its differential input to ea_out, read in the current injection |
 | psrr | psrr_10k_db, psrr_100k_db | VOUT ripple over VIN ripple at 20 mA |
 | load_step | undershoot_mv, fom_ns | VOUT for a 0.1 to 20 mA step with a 10 us edge |
 | restart | vout_error_pct | a DC solve started from VOUT = 0.47 V at 0.1 and 20 mA, for the project's own row dc_restart |
