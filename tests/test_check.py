@@ -24,6 +24,22 @@ def test_output_that_never_regulated_reads_its_headroom():
     assert check.dropout_mv(vin, vin - 0.6) == pytest.approx(600.0, abs=0.5)
 
 
+def test_flat_output_that_never_regulated_reads_its_headroom():
+    vin = np.linspace(1.5, 1.0, 11)
+    assert check.dropout_mv(vin, np.full(11, 0.5)) == pytest.approx(1000.0, abs=1e-9)
+
+
+def test_output_just_below_the_regulation_band_reads_its_headroom():
+    vin = np.linspace(1.5, 1.0, 11)
+    assert check.dropout_mv(vin, np.full(11, 0.99 * 1.2 - 0.001)) == pytest.approx(313.0, abs=1e-6)
+
+
+def test_flat_output_just_inside_the_regulation_band_fails():
+    vin = np.linspace(1.5, 1.0, 11)
+    with pytest.raises(sim.SimulationError, match="never fell"):
+        check.dropout_mv(vin, np.full(11, 0.99 * 1.2 + 0.001))
+
+
 def test_rising_sweep_fails():
     vin, vout = sweep(0.1)
     with pytest.raises(sim.SimulationError):

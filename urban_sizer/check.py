@@ -40,10 +40,16 @@ def deck(netlist: Path) -> str:
     ])
 
 
-def dropout_mv(vin: np.ndarray, vout: np.ndarray) -> float:
-    """VIN - VOUT where VOUT first falls 1% below its value at the top of a falling sweep."""
+def dropout_mv(vin: np.ndarray, vout: np.ndarray, target: float = 1.2) -> float:
+    """VIN - VOUT where VOUT first falls 1% below its value at the top of a falling sweep.
+
+    As in the sign-off's dropout bench, an output that starts more than 1% below the target never
+    regulated, and its dropout is all of its headroom at the top of the sweep.
+    """
     if len(vin) < 2 or vin[0] < vin[-1]:
         raise sim.SimulationError("the dropout sweep must fall from its first point")
+    if vout[0] < 0.99 * target:
+        return 1000.0 * (vin[0] - vout[0])
     below = np.nonzero(vout < 0.99 * vout[0])[0]
     if len(below) == 0:
         raise sim.SimulationError("VOUT never fell 1% in the dropout sweep")
