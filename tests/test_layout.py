@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-LIBRARY = Path("layout/place_route.tcl").resolve()
+LIBRARY = Path("layout/library/place_route.tcl").resolve()
 
 
 def serpentine_size(squares, width, height, folder, space=0.8):

@@ -13,6 +13,7 @@ from .design import DesignError
 TEMPLATES = Path("templates")
 CELLS = {"ldo": ["ldo_divider", "ldo_core", "ldo"]}
 BUILD = Path("build")
+LIBRARY = Path("layout/library")
 
 
 def context(point: dict, design_path: str) -> dict:
@@ -54,7 +55,7 @@ def layout(block: str) -> Path:
     if not script.is_file():
         raise DesignError(f"{script} is missing; run `urban-sizer emit {block}`")
     environment = dict(os.environ, PDK_ROOT=str(root), PDK="ihp-sg13g2",
-                       URBAN_SIZER_LAYOUT=str(Path("layout").resolve()))
+                       URBAN_SIZER_LAYOUT=str(LIBRARY.resolve()))
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script.resolve())],
                             cwd=BUILD, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (BUILD / f"{block}_magic.out").write_text(result.stdout + result.stderr)

@@ -137,7 +137,7 @@ The benches shunt every node to ground with 1 TOhm (`.options rshunt=1e12`). Mag
 
 ## Layout
 
-`templates/magic/ldo.tcl.j2` says which device goes where, and `layout/place_route.tcl` draws it with Magic. Everything comes from the design point, so a new sizing redraws the block.
+`templates/magic/ldo.tcl.j2` says which device goes where, and `layout/library/place_route.tcl` draws it with Magic. Everything comes from the design point, so a new sizing redraws the block.
 
 The pass device is a grid of its units, four by four, on the left of the block. Each unit's sources and drains join two Metal3 combs over its fingers. From each comb a serpentine leads to the TopMetal1 straps, in Metal4 on the VIN side and in Metal5 on the VOUT side, and its length sets the array's series resistance on that side to the design point's `vin_side_ohm` and `vout_side_ohm`, shared evenly by the units. The VIN straps join a bar on the block's top edge and the VOUT straps one on its bottom edge, where the two pins are. The gate runs in a Metal3 track above each row of units to the gate column. The hold's reference senses VOUT through its own column, which drops to the VOUT bar.
 
@@ -197,7 +197,8 @@ The package runs on Python 3.11 or later with numpy, scipy, spicelib, jinja2 and
 | `templates/` | Jinja2 templates of the schematics and the Magic layout script |
 | `design/` | the design points and the kit fit (generated, committed) |
 | `xschem/` | the rendered schematics and symbols (generated, committed) |
-| `layout/` | the layout library and the rendered layout script |
+| `layout/` | the rendered layout script (generated, committed) |
+| `layout/library/` | the hand-written layout library, the row placer and router, and the EXTBlock step |
 | `benches/` | the ngspice decks that the sign-off runs |
 | `studies/` | ngspice decks of the design review's own runs, outside the sign-off |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
