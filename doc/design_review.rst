@@ -99,9 +99,12 @@ built yet says so, and its item stands in ``signoff/pending``.
      - The amplifier gain was taken at the gate, after the driver, which would pass 60 dB with an
        amplifier of a few dB.
      - minor
-     - ea_gain is taken from the amplifier's differential input to ea_out.
+     - ea_gain is taken from the amplifier's differential input to ea_out, in the loop bench's
+       current injection, where a path from VOUT into ea_out cannot swamp it.
      - The loop bench prints ea_gain_db and gate_over_ea_db side by side, and the sign-off's ea_gain
-       row holds it at every corner, supply and load.
+       row holds it at every corner, supply and load. ``tests/test_benches.py`` reads 999 on a toy
+       loop with a path of 0.5 uS from VOUT into its amplifier node, where the voltage injection
+       read 2000.
 
 Second review of the plan
 -------------------------

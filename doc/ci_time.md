@@ -46,6 +46,8 @@ Commit 4f2f6ac added the disabled bench, 32 runs of one operating point (8 corne
 
 Commit 6a3d0ff added the zero bench, 48 runs of one AC analysis, and the pole model's test on a fresh extraction, which draws the layout and extracts it once more. Its run on a clean clone with all 8 cores, beside a few of our own studies, took 27 minutes 32 seconds, of which the tests took 3 minutes 46 seconds and the sign-off 23 minutes 22 seconds (spec 8.6 minutes, faults 14.7 minutes). Two runs of commit 5d0419d at once, each held to 3 cores, took 40 minutes 36 seconds and 39 minutes 41 seconds. We have not run these commits on 2 cores.
 
+Commit d584a75 ran three times at once on clean clones with an empty HOME on 26 December 2026, held to 3, 3 and 2 cores. The 2-core run took 70 minutes 36 seconds, of which the tests took 6 minutes 25 seconds, the gain-boost study 11 seconds and the sign-off 63 minutes 23 seconds (spec 41.3 minutes, faults 22.1 minutes). That is over the 60 minutes that CI must keep. The two 3-core runs took 55 minutes 25 seconds and 57 minutes 16 seconds. Ten of the 2-core run's solves needed a fallback, and the three runs shared the machine's memory and disk, so we do not know how much of the time is the runs' own. We have not run that commit on 2 cores alone. The mean wall time of one run of each bench in the 2-core run was 24.4 s for line_load (48 runs), 8.8 s for dropout (8), 18.6 s for quiescent (16), 12.8 s for the loop (80), 5.0 s for psrr (56), 39.8 s for load_step (8), 5.3 s for restart (32), 45.2 s for startup (6), 31.6 s for powerup (6), 16.5 s for line_step (4), 12.0 s for disabled (32) and 8.1 s for zero (48), 4,627 s of CPU time in all.
+
 The extracted netlist is large, so every bench sets `.options klu`. With the Sparse 1.3 solver and 10 um pass fingers one line_load run of the first layout took about 150 s.
 
 ## gm/ID tables

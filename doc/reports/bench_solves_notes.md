@@ -74,6 +74,35 @@ The sixth PSRR attempt added the zero bench, 48 runs, so a sign-off run now solv
 
 A third run of 5d0419d on 2 cores was stopped once B and C had shown the DRC error, a Metal2 notch that our router drew in the VIN row, which the next commit mended by the order of two devices. In runs B and C every fallback was solved by the second step, and the sign-off noted each first step's transient. `studies/signoff_spread.py` found every figure of the two runs within 0.05 in its unit of the other but the power-up inrush, which spread by 0.149 mA at slow_cold, 20 mA. So the thick-oxide zero did not meet the aim of no such note in either run, at the same cold corners at 3.6 V as before.
 
+## Figures that did not repeat
+
+Three `.ci/run` runs of commit 4dd2563 on clean clones, held to 3, 3 and 2 cores and run at once on 26 December 2026, all ended SIGNOFF OPEN. Each took 584 solves with no fallback, and the sign-off noted no transient operating point in any of them. Their CI times were 2,693, 2,676 and 3,321 s. Two figures still spread by more than 0.05 in their units, and `studies/signoff_spread.py` put every other figure within 0.023 of the others.
+
+| Row | Point | Runs 1 and 2 | Run 3 | Spread |
+|---|---|---|---|---|
+| ea_gain | fast_cold, 1.5 V, 2 mA | 133.535 dB | 133.163 dB | 0.372 dB |
+| powerup_inrush | fast_cold, 20 mA | 26.563 mA | 26.629 mA | 0.066 mA |
+
+Runs 1 and 2 had drawn the same extraction to the last line, and run 3 differed in 6,700 lines. Neither spread is a solve that failed.
+
+The loop bench read the amplifier gain in its voltage injection. There the loop holds the differential input far below the swing of VOUT, so any other path into ea_out weighs on the reading. At that point on run 1's extraction ref_ramp and fb moved by 1.708e-8 and 1.733e-8 of the injected volt, their difference was 2.5e-10, and the block's own VSS moved by 5e-6, so the reading of 133 dB stood on a difference of two nearly equal numbers. The same deck with reltol from 1e-4 to 1e-8, with and without a tighter vntol and abstol, read between 133.11 and 133.67 dB on one extraction. In the current injection the differential input was 5.1e-4 of the injected ampere, about six times ref_ramp's excursion, and the reading was 87.647 dB on both extractions at every reltol that we tried. So the bench now reads the amplifier gain in the current injection. On the extractions of runs 1 and 3 it read the same figure to the printed seven digits at all 80 loop points, where the voltage injection spread by up to 0.372 dB. The least gain moves from 70.15 dB to 71.90 dB at fast_hot, 3.6 V, 0.1 mA on those extractions, and elsewhere it moves either way, from 94.2 to 111.5 dB at typical, 1.5 V, 0.1 mA and from 133.5 to 87.6 dB at fast_cold, 1.5 V, 2 mA. `tests/test_benches.py` holds the reading to a toy loop with a path of 0.5 uS from VOUT into its 1 MOhm amplifier node. The current injection reads 2 (500 - 0.5) = 999 there, and the voltage injection read 1000 / (1 - 0.5) = 2000, 66.0 dB.
+
+The power-up inrush at fast_cold, 20 mA did not repeat because the block beat at the start of its ramp, which the start beat report describes with its fix. The sampled peak of a beat lands wherever the time steps fall.
+
+## Three fresh runs of commit d584a75
+
+Commit d584a75 reads the amplifier gain in the current injection and draws the start hold. We ran `.ci/run` three times on 26 December 2026, each on a clean clone with an empty HOME, all three at once on the 8-core machine, held to 3, 3 and 2 cores. Each run drew its own extraction, and the three differ from each other in more than 9,000 lines.
+
+| Run | Cores | Verdict | CI (s) | Sign-off (s) | Solves | Needed a fallback | Failed | Transient notes |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 3 | SIGNOFF OPEN | 3,325 | 2,883 | 584 | 0 | 0 | none |
+| 2 | 3 | SIGNOFF OPEN | 3,436 | 2,994 | 584 | 7, loop and zero at fast_cold, 3.6 V, 0.5 and 20 mA, restart at sf_cold, 3.6 V, 0.1 mA | 0 | loop, restart, zero |
+| 3 | 2 | SIGNOFF OPEN | 4,236 | 3,803 | 584 | 10, loop at fast_cold, 0.5 mA and sf_cold, 8 mA, zero at fast_cold, 0.5 mA, quiescent at fast_cold_wcs and sf_cold, all at 3.6 V, and load_step at fast_cold_wcs | 0 | loop, quiescent, load_step, zero |
+
+Every run passed the lock, the rebuild, DRC, LVS, extraction and all six faults, ran the tests with 411 passed and 7 expected failures, and left open only node_wiring and model_tracking of the spec, which `signoff/pending` lists. `studies/signoff_spread.py` put every figure of the three runs within 0.027 of the others in its unit. The greatest spreads are 0.027 mA in the start-up inrush at slow_cold, 0.1 mA, 0.020 mA in the power-up inrush at fast_cold, 0.1 mA, 0.019 us in the start-up time at slow_hot, 20 mA and 0.013 deg in the phase margin at sf_cold, 3.6 V, 20 mA. The amplifier gain spread by 0.0006 dB at most.
+
+So the figures now repeat, but runs 2 and 3 carry the sign-off's note that an operating point converged only by ngspice's transient fallback. In each of those 17 solves the first step failed, ngspice ran its own transient, which the check refused, and the second step solved the point by Newton's method. All of them are at cold corners at 3.6 V, as in every earlier run, and among the singular nodes that ngspice named, the second stage's fold_low and sink_low came up most often again, beside internal nodes of transistors and resistors, pieces of VSS and of the divider, and the zero's dr. The aim of three runs without such a note is not met.
+
 ## What the sequence does not do
 
 - A solve that converges to a second DC state keeps it at every step and reads a failing number, as the toy with two DC states shows for psrr and line_load. The restart bench looks for such states from VOUT = 0.47 V.
