@@ -42,9 +42,9 @@ Burst counts, each a peak of VIN current more than 1 mA above its surroundings, 
 | startup | slow_hot, 0.1 mA | 13 | 1 | 9 | 1 |
 | startup | slow_hot, 20 mA | 12 | 1 | 8 | 1 |
 
-The bursts that remain are single events and not a beat. They are the first turn-on, the end of the VIN ramp and a step near 31 us that we take for the release of the hold. On the schematic the hold left the phase margin, the amplifier gain and PSRR at 10 kHz within 0.02 deg, 0.001 dB and 0.001 dB at every corner and supply at 0.1 and 20 mA, and raised the quiescent current by 0.13 to 0.34 uA, to 35.4 uA at most at fast_cold, 3.6 V. The PSRR of the 40 mismatch samples moved by up to 1.2 dB either way and its worst stayed at -65.1 dB, which we take to be the samples' draws changing with the list of devices.
+The bursts that remain are single events and not a beat. They are the first turn-on, the end of the VIN ramp and a step near 31 us that we take for the release of the hold. On the schematic the hold left the phase margin, the amplifier gain and PSRR at 10 kHz within 0.02 deg, 0.001 dB and 0.001 dB at every corner and supply at 0.1 and 20 mA, and raised the quiescent current by 0.27 to 0.34 uA, to 35.4 uA at most at fast_cold, 3.6 V. The PSRR of the 40 mismatch samples moved by up to 1.2 dB either way and its worst stayed at -65.1 dB, which we take to be the samples' draws changing with the list of devices.
 
-A first detector without the reset device held the switch on at 1.5 V, but after extraction at 3.6 V it took 5 us to charge zs from its source alone, and the start-up at fast_cold still beat for 3 us. The reset device sets zs before EN rises.
+A first detector, without the reset device and with a source a quarter as strong, stopped the beat on the schematic. After extraction at 3.6 V it took 5 us to charge zs from its source alone, and the start-up at fast_cold still beat for 3 us. The reset device sets zs before EN rises.
 
 ## Layout
 
