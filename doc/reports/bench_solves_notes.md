@@ -91,7 +91,7 @@ The power-up inrush at fast_cold, 20 mA did not repeat because the block beat at
 
 ## Three fresh runs of commit d584a75
 
-Commit d584a75 reads the amplifier gain in the current injection and draws the start hold. We ran `.ci/run` three times on 26 December 2026, each on a clean clone with an empty HOME, all three at once on the 8-core machine, held to 3, 3 and 2 cores. Each run drew its own extraction, and the three differ from each other in more than 9,000 lines.
+Commit d584a75 reads the amplifier gain in the current injection and draws the start hold. We ran `.ci/run` three times on 26 December 2026, each on a clean clone with an empty HOME, all three at once on the 8-core machine, held to 3, 3 and 2 cores. Each run drew its own extraction. Those of runs 1 and 2 differ in 9,164 lines, and that of run 3 differs from run 1's too, by a count of lines that we did not take.
 
 | Run | Cores | Verdict | CI (s) | Sign-off (s) | Solves | Needed a fallback | Failed | Transient notes |
 |---|---|---|---|---|---|---|---|---|
