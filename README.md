@@ -175,13 +175,13 @@ The regulator is laid out as a compact block and extracted, with a 16,000 um pas
 | startup_peak, the project's own | 1.5 % | 1.11 % | slow_cold, 0.1 mA |
 | startup_settling, the project's own | 1 % | 0.16 % | slow_hot, 20 mA |
 | startup_inrush, the project's own | 40 mA | 24.2 mA | fast_cold, 20 mA |
-| powerup_peak, the project's own | 1.5 % | 0.24 % | slow_cold, 0.1 mA |
-| powerup_settling, the project's own | 1 % | 0.16 % | slow_hot, 20 mA |
-| powerup_inrush, the project's own | 40 mA | 24.3 mA | fast_cold, 20 mA |
+| powerup_peak, the project's own | 1.5 % | 0.24 % | slow_cold, 0.1 mA, 10 us VIN ramp |
+| powerup_settling, the project's own | 1 % | 0.16 % | slow_hot, 20 mA, 10 us VIN ramp |
+| powerup_inrush, the project's own | 40 mA | 24.3 mA | fast_cold, 20 mA, 10 us VIN ramp |
 | line_step_error, the project's own | 1.5 % | 0.158 % | slow_hot, 3.6 V, 20 mA |
-| disabled_vout, the project's own | 60 mV | 3.16 mV | fast_hot, 3.6 V, 0.1 mA |
+| disabled_vout, the project's own | 60 mV | 3.16 mV | fast_hot, 3.6 V, 0.1 mA sink, 2 kOhm near 0 V |
 
-With EN low the block draws at most 1.60 uA from VIN, at fast_hot, 3.6 V, the load's share included. At the project's corner fast_cold_wcs the phase margin at 3.6 V and 20 mA is 72.1 deg. The zero moves from 28 to 53 kHz at 0.1 mA to 77 to 125 kHz at 20 mA over the corners and supplies (stretch row zero_frequency). The start-up settles within 81 us at the three start-up corners, and the block is 175,400 um2.
+With EN high on a slower VIN ramp, such as 1 ms, VOUT overshoots past the 1.5 % bar, because the reference ramp ends before VIN has headroom, so raise EN once VIN is up. With EN low the block draws at most 1.60 uA from VIN, at fast_hot, 3.6 V, the load's share included. VOUT with EN low is that current through the load and the feedback divider, so it rises with the load's resistance. At the project's corner fast_cold_wcs the phase margin at 3.6 V and 20 mA is 72.1 deg. The zero moves from 28 to 53 kHz at 0.1 mA to 77 to 125 kHz at 20 mA over the corners and supplies (stretch row zero_frequency). The start-up settles within 81 us at the three start-up corners, and the block is 175,400 um2.
 
 PSRR at 10 kHz is met at every corner and supply with 8.0 dB to spare, where attempt 5 read -48.2 dB at slow_hot, 1.5 V. The PSRR attempt reports in `doc/reports` record the six attempts. `signoff/pending` lists every part of the specification that is not met or not built yet.
 
