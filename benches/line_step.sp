@@ -2,7 +2,7 @@ line_step: VOUT while VIN falls from the supply to 1.5 V in 10 us
 Xdut vin 0 vout vout vref en ldo
 Vin vin 0 pwl(0 {vdd} 5u {vdd} 15u 1.5)
 Vref vref 0 0.6
-Ven en 0 1.2
+Ven en 0 {dvdd}
 Cout vout esr 100n
 Resr esr 0 10m
 Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)

@@ -2,7 +2,7 @@ load_step: VOUT for a load step from 0.1 to 20 mA with a 10 us edge
 Xdut vin 0 vout vout vref en ldo
 Vin vin 0 {vdd}
 Vref vref 0 0.6
-Ven en 0 1.2
+Ven en 0 {dvdd}
 Cout vout esr 100n
 Resr esr 0 10m
 Vset set 0 pwl(0 0.1m 5u 0.1m 15u 20m)

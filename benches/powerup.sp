@@ -2,7 +2,7 @@ powerup: VOUT while VIN rises from 0 V at 1 us to the supply in 10 us, with EN h
 Xdut vin 0 vout vout vref en ldo
 Vin vin 0 pwl(0 0 1u 0 11u {vdd})
 Vref vref 0 0.6
-Ven en 0 1.2
+Ven en 0 {dvdd}
 Cout vout esr 100n
 Resr esr 0 10m
 Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)

@@ -2,7 +2,7 @@ restart: a DC solve started from VOUT at 0.47 V
 Xdut vin 0 vout vout vref en ldo
 Vin vin 0 {vdd}
 Vref vref 0 0.6
-Ven en 0 1.2
+Ven en 0 {dvdd}
 Cout vout esr 100n
 Resr esr 0 10m
 Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)

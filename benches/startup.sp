@@ -2,7 +2,7 @@ startup: VOUT after EN rises at 1 us, with VIN at the supply
 Xdut vin 0 vout vout vref en ldo
 Vin vin 0 {vdd}
 Vref vref 0 0.6
-Ven en 0 pwl(0 0 1u 0 1.01u 1.2)
+Ven en 0 pwl(0 0 1u 0 1.01u {dvdd})
 Cout vout esr 100n
 Resr esr 0 10m
 Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)

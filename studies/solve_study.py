@@ -37,7 +37,7 @@ def corners() -> list[Corner]:
     entries = tomllib.loads(LIMITS.read_text()).get("corner", [])
     entries += tomllib.loads(CONFIGURATION.read_text()).get("corner", [])
     return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                   entry.get("res", "typ"), entry.get("cap", "typ")) for entry in entries]
+                   entry.get("res", "typ"), entry.get("cap", "typ"), dict(entry.get("params", {}))) for entry in entries]
 
 
 def option_set(text: str, name: str) -> str:

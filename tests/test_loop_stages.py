@@ -20,7 +20,7 @@ LOW_LINE, _ = SPECIFICATION.supply_range("psrr_10k")
 DECK = Path("studies/loop_stages.sp")
 RUNNER = Path("studies/loop_stages.py")
 CASES = Path("tests/cases")
-TYPICAL = Corner("typical", "tt", 3.3, 27)
+TYPICAL = Corner("typical", "tt", 3.3, 27, params={"dvdd": 1.2})
 FULL_LOAD = {"vdd": 1.5, "iload": "20m"}
 STAGES = ["divider_10k_db", "amplifier_10k_db", "driver_10k_db", "pass_10k_db"]
 LOOP = ["t_10k_db", *STAGES, "crossover_hz", "pm_deg", "hertz_10k", "vout_dc", "vout_open_dc", "op_fault"]

@@ -7,7 +7,7 @@ import pytest
 from urban_sizer import bench, limits, sim
 from urban_sizer.limits import Corner
 
-TYPICAL = Corner("typical", "tt", 3.3, 27)
+TYPICAL = Corner("typical", "tt", 3.3, 27, params={"dvdd": 1.2})
 CASES = Path("tests/cases")
 CHECK = Path("benches/operating_point.inc").resolve()
 SPECIFICATION = limits.load("signoff/ldo.limits.toml")

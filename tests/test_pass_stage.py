@@ -12,7 +12,7 @@ from urban_sizer.limits import Corner
 sys.path.insert(0, "studies")
 import pass_stage  # noqa: E402
 
-TYPICAL = Corner("typical", "tt", 3.3, 27)
+TYPICAL = Corner("typical", "tt", 3.3, 27, params={"dvdd": 1.2})
 CASES = Path("tests/cases")
 TOY = CASES / "toy_pass_stage.spice"
 

@@ -23,7 +23,7 @@ LIGHT_LOAD, FULL_LOAD = LOADS[0], LOADS[-1]
 
 STUDIES = Path("studies")
 CASES = Path("tests/cases")
-TYPICAL = Corner("typical", "tt", 3.3, 27)
+TYPICAL = Corner("typical", "tt", 3.3, 27, params={"dvdd": 1.2})
 LOOP_FIGURES = ["pm_deg", "crossover_hz", "ea_gain_db", "gate_over_ea_db", "loop_gain_dc_db"]
 DIVIDER_FIGURES = ["fb_ratio_dc", "lead_peak_deg", "lead_peak_hz", "fb_3db_hz"]
 GATE_FIGURES = ["vsg_light_low", "vsg_light_high", "vout_light_low", "vout_light_high", "vsg_full_low",

@@ -9,7 +9,7 @@ from scipy.optimize import brentq
 from urban_sizer import bench, sim
 from urban_sizer.limits import Corner
 
-TYPICAL = Corner("typical", "tt", 3.3, 27)
+TYPICAL = Corner("typical", "tt", 3.3, 27, params={"dvdd": 1.2})
 CASES = Path("tests/cases")
 LATCH = CASES / "toy_latch.spice"
 COUNTS = ["solves", "solve_fallbacks", "solve_failures"]

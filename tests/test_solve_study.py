@@ -10,7 +10,7 @@ from urban_sizer import bench, sim
 from urban_sizer.limits import Corner
 
 RUNNER = Path("studies/solve_study.py")
-TYPICAL = Corner("typical", "tt", 3.3, 27)
+TYPICAL = Corner("typical", "tt", 3.3, 27, params={"dvdd": 1.2})
 CASES = Path("tests/cases")
 
 
