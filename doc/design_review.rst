@@ -219,13 +219,12 @@ have worked on, with what was built and what stays open, and every miss stands i
      - VOUT held at 0 V at fast_cold, 3.6 V drew 102.8 mA against the 52.3 mA that N times the
        planned clamp gives, because the clamp was sized at slow_hot only.
      - minor
-     - Not fixed. The clamp is still the driver's cascode at the fixed gate voltage EN, so it follows
-       the NMOS corner and the cascode's drain voltage. In a short circuit the hold cascode conducts
-       and the gate diode is plain, so the current follows the plain diode's ratio.
+     - Not fixed. The clamp is still the driver's cascode, whose gate its bias diode holds at 1.17 to
+       1.31 V, so it follows the NMOS corner and the cascode's drain voltage. In a short circuit the hold
+       cascode conducts and the gate diode is plain, so the current follows the plain diode's ratio.
      - ``tests/test_review_loop.py`` holds VOUT at 0 V at every locked corner at 1.5 and 3.6 V on the
-       schematic and asks for 52.3 mA within 30%. In the run of 25 December 2026 with 100 um pass fingers
-       it read 41.9 to 107.5 mA, and six of the 14 cases miss; they stand as one listed case in
-       ``signoff/pending``.
+       schematic and asks for 52.3 mA within 30%. In the run of 26 December 2026 it read 51.5 to
+       103.3 mA, and nine of the 14 cases miss; they stand as one listed case in ``signoff/pending``.
    * - 16
      - When gmin and source stepping both fail, ngspice 45 runs a short transient and hands its last
        step to the analysis as the operating point, and the benches measured that state as if it
@@ -345,8 +344,8 @@ load-following zero, are not built yet.
        10 kHz, under -62 dB at every corner at 1.5 V.
      - ``make loop-stages`` prints the amplifier's input ripple at every corner and both supplies,
        and ``tests/test_loop_stages.py`` holds it to a hand calculation on a toy loop and holds a fresh
-       extraction to -62 dB at every corner at 1.5 V, where slow_hot misses by 1.0 dB and stands in
-       ``signoff/pending``. The fifth and sixth PSRR attempt reports give the table after extraction.
+       extraction to -62 dB at every corner at 1.5 V. The fifth and sixth PSRR attempt reports give the
+       table after extraction.
    * - 24
      - A quiet rail for the amplifier has no headroom at 1.5 V, where the tail's drain sits at
        1.06 V at slow_cold.
@@ -364,8 +363,9 @@ load-following zero, are not built yet.
      - The bias start device, on from EN, conducted at 1.5 V and fed VIN ripple into the bias.
      - critical
      - The start device pulls s1 up from VIN only while a copy of the bias current, twice the
-       diode's, loses to a weak sink on EN. Once the bias runs the copy's drain sits within 15 mV of
-       VIN at every corner and supply on the schematic, so the start device is off.
+       diode's, loses to a weak thin-oxide sink on VREF behind a switch on EN. Once the bias runs the
+       copy's drain sits within 20 mV of VIN at every corner and supply on the schematic, so the start
+       device is off.
      - The start-up, power-up and restart benches at every corner, both supplies and both loads on
        the schematic, the sign-off's start-up rows, the loop-stage study's input ripple, the fault
        start_device_removed, and ``tests/test_ldo.py`` for the sink's current against a direct
@@ -397,3 +397,8 @@ load-following zero, are not built yet.
        phase_margin, zero_frequency, startup_inrush and powerup_inrush rows, the fault miller_tenth,
        and ``tests/test_poles.py``, which holds the pole model to a fresh extraction at slow_hot,
        1.5 V and fast_cold, 3.6 V.
+   * - 28
+     - EN at 1.08 V starved the driver's cascode at slow_cold: 263 mV dropout, -26.0 dB PSRR.
+     - critical
+     - The cascode's gate stands on a bias diode, the start sink on VREF.
+     - Benches at dvdd, ``tests/test_enable_level.py``.

@@ -2,7 +2,7 @@ light_load_gate: the pass device's VSG and VOUT at both ends of the line, at the
 Xdut vin 0 vout vout vref en ldo
 Vin vin 0 {vdd}
 Vref vref 0 0.6
-Ven en 0 1.2
+Ven en 0 {dvdd}
 Cout vout esr 100n
 Resr esr 0 10m
 Vset set 0 0.1m

@@ -2,7 +2,7 @@ loop_stages: loop gain at 10 kHz split into divider, amplifier, driver and pass 
 Xdut vin 0 vout vsense vref en ldo
 Vin vin 0 {vdd}
 Vref vref 0 0.6
-Ven en 0 1.2
+Ven en 0 {dvdd}
 Cout vout esr 100n
 Resr esr 0 10m
 Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)

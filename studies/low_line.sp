@@ -2,7 +2,7 @@ low_line: VIN from 1.2 to 1.5 V at the least and the greatest load
 Xdut vin 0 vout vout vref en ldo
 Vin vin 0 1.2
 Vref vref 0 0.6
-Ven en 0 1.2
+Ven en 0 {dvdd}
 Cout vout esr 100n
 Resr esr 0 10m
 Vset set 0 0.1m

@@ -2,7 +2,7 @@ short_circuit: output current with VOUT held at 0 V
 Xdut vin 0 vout vout vref en ldo
 Vin vin 0 {vdd}
 Vref vref 0 0.6
-Ven en 0 1.2
+Ven en 0 {dvdd}
 Vshort vout 0 0
 
 * KLU solves the extracted netlist about five times faster than Sparse 1.3.

@@ -2,7 +2,7 @@ supply_headroom: the first stage's branch currents while VIN falls from 1.5 to 1
 Xdut vin 0 vout vout vref en ldo
 Vin vin 0 1.5
 Vref vref 0 0.6
-Ven en 0 1.2
+Ven en 0 {dvdd}
 Cout vout esr 100n
 Resr esr 0 10m
 Bload vout 0 I = 20m * min(1, max(v(vout), 0) / 0.2)

@@ -77,6 +77,8 @@ def test_quiescent_sum_against_hand_calculation(specification, fit):
     assert budget["first_stage_ua"] == pytest.approx(4.8)
     assert budget["second_stage_ua"] == pytest.approx(3.2)
     assert budget["divider_ua"] == pytest.approx(2.5)
+    # One bias unit for the supply cascodes' diode and half of one for the driver cascode's.
+    assert budget["cascode_bias_ua"] == pytest.approx(1.2)
     # Gate resistor of 30.3 kOhm holding a VSG of about 0.63 V at 0.1 mA.
     assert budget["driver_ua"] == pytest.approx(0.63 / 30.3e3 * 1e6, rel=0.05)
     assert point["predicted"]["iq_ua"] == pytest.approx(sum(budget.values()), rel=1e-3)
@@ -88,8 +90,8 @@ def test_start_sink_against_a_direct_operating_point(specification, fit):
     deck = "\n".join([
         "start sink alone",
         sim.corner_libraries("tt"),
-        "Vgate gate 0 1.2",
-        "Vdrain drain 0 1.5",
+        "Vgate gate 0 0.6",
+        "Vdrain drain 0 0.6",
         f"Xsink drain gate 0 0 {size['kind']} w={size['w_um']}u l={size['l_um']}u ng=1",
         ".control", "op", "let sink_ua = -1e6 * i(Vdrain)", "print sink_ua", ".endc", ".end", ""])
     simulated = sim.run("ldo/start_sink", deck, ["sink_ua"])["sink_ua"]
@@ -98,16 +100,17 @@ def test_start_sink_against_a_direct_operating_point(specification, fit):
     assert planned == pytest.approx(simulated, rel=0.3)
 
 
-@pytest.mark.parametrize("length_um, holds_on", [(10.0, True), (12.0, False)])
+@pytest.mark.parametrize("length_um, holds_on", [(21.0, True), (23.0, False)])
 def test_start_sink_on_either_side_of_half_the_sense_current(specification, fit, length_um, holds_on):
-    """0.222 uA at 40 um is 0.89 uA at 10 um and 0.74 uA at 12 um, against half of the sense's 1.6 uA."""
+    """At ff, -40 C the sink takes 0.22 uA at 80 um, so 0.84 uA at 21 um and 0.77 uA at 23 um, against half of
+    the sense's 1.6 uA. Its 0.149 uA at tt, 27 C is 0.52 uA at 23 um."""
     choices = copy.deepcopy(ldo.CHOICES)
     choices["start"]["sink_l_um"] = length_um
     if holds_on:
         with pytest.raises(SizingError, match="start sink"):
             ldo.size(specification, fit, choices)
     else:
-        assert ldo.size(specification, fit, choices)["budget"]["start_ua"] == pytest.approx(0.74, abs=0.01)
+        assert ldo.size(specification, fit, choices)["budget"]["start_ua"] == pytest.approx(0.52, abs=0.01)
 
 
 def test_quiescent_just_past_the_limit_fails(specification, fit):

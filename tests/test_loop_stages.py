@@ -154,15 +154,7 @@ def extracted_ripples(extracted) -> dict[str, dict[str, float]]:
         return {name: job.result() for name, job in jobs.items()}
 
 
-# slow_hot misses by 1.2 dB (-60.8 dB on an extraction of the layout with the zero's start hold), which
-# the pending list carries.
-RIPPLE_MISSES = {"slow_hot": "-60.8 dB against -62 dB after extraction"}
-
-
-@pytest.mark.parametrize("corner", [
-    pytest.param(corner.name, marks=pytest.mark.xfail(strict=True, reason=RIPPLE_MISSES[corner.name]))
-    if corner.name in RIPPLE_MISSES else corner.name
-    for corner in SPECIFICATION.corners])
+@pytest.mark.parametrize("corner", [corner.name for corner in SPECIFICATION.corners])
 def test_amplifier_input_ripple_after_extraction_meets_its_target(extracted_ripples, corner):
     figures = extracted_ripples[corner]
     assert figures["op_fault"] == 0

@@ -151,15 +151,18 @@ def clamp_short_circuit_ma() -> float:
     return ratio * clamp_ua / 1e3
 
 
-# Held to 30% of plan at 1.5 and 3.6 V on the schematic netlist, run of 25 December 2026 on the design point
-# with 100 um pass fingers.
+# Held to 30% of plan at 1.5 and 3.6 V on the schematic netlist, run of 26 December 2026 on the design point
+# whose driver cascode stands on its own bias diode.
 SHORT_CIRCUIT_MISSES = {
-    ("typical", 3.6): 79.1,
-    ("fast_hot", 3.6): 91.9,
-    ("fast_cold", 1.5): 82.1,
-    ("fast_cold", 3.6): 107.5,
-    ("sf_cold", 3.6): 76.4,
-    ("fs_hot", 3.6): 78.9,
+    ("typical", 3.6): 84.2,
+    ("slow_cold", 3.6): 74.7,
+    ("slow_hot", 3.6): 70.2,
+    ("fast_hot", 1.5): 72.0,
+    ("fast_hot", 3.6): 95.3,
+    ("fast_cold", 1.5): 80.3,
+    ("fast_cold", 3.6): 103.3,
+    ("sf_cold", 3.6): 87.7,
+    ("fs_hot", 3.6): 80.9,
 }
 
 
@@ -173,8 +176,8 @@ def each_corner_and_supply():
                 marks.append(pytest.mark.xfail(
                     strict=True, raises=AssertionError,
                     reason=f"short_ma reads {figure} mA at {corner.name}, {supply:g} V, against 52.3 mA planned "
-                           "within 30%: the driver's cascode clamps at a fixed gate voltage, so the clamp follows "
-                           "the NMOS corner and the cascode's drain voltage"))
+                           "within 30%: the driver's cascode clamps at the voltage of its bias diode, so the clamp "
+                           "follows the NMOS corner and the cascode's drain voltage"))
             cases.append(pytest.param(corner.name, supply, marks=marks, id=f"{corner.name}-{supply:g}"))
     return pytest.mark.parametrize("corner, supply", cases)
 

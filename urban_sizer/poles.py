@@ -21,7 +21,7 @@ from scipy.optimize import brentq
 
 from . import equations as eq
 from .equations import SizingError
-from .ldo import EN_HIGH, SLOPE_FACTOR, VOUT, VREF
+from .ldo import SLOPE_FACTOR, VOUT, VREF
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 EPSILON_OXIDE = 3.9 * 8.854e-12
@@ -348,7 +348,8 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     held = gate_hold(point, mos, vin, vsg)
     diode_drain = held["dd"] if held else vsg
     drive_current = gate_diode.current(vsg, 0.0, diode_drain) + vsg / kohm("gate")
-    xd = cascode.source_for(drive_current, EN_HIGH, vin - vsg)
+    cascode_gate = mos("driver_bias_diode").gate_for(bias * mirror(point, "driver_bias_source", "bias_diode"))
+    xd = cascode.source_for(drive_current, cascode_gate, vin - vsg)
     drive_degeneration = kohm("drive")
     xs = drive_current * drive_degeneration
     ea_out = drive.gate_for(drive_current, xs, xd)
@@ -418,7 +419,7 @@ def build(point: dict, fit: dict, corner: str, vin: float, load: float,
     else:
         network.mos("gate", "gate", "vin", "vin", small_signal(gate_diode, vsg, 0.0, vsg))
     network.resistor("gate", "vin", kohm("gate"))
-    network.mos("gate", "gnd", "xd", "gnd", small_signal(cascode, EN_HIGH, xd, vin - vsg))
+    network.mos("gate", "gnd", "xd", "gnd", small_signal(cascode, cascode_gate, xd, vin - vsg))
     network.mos("xd", "ea_out", "xs", "gnd", small_signal(drive, ea_out, xs, xd))
     network.resistor("xs", "gnd", drive_degeneration)
 

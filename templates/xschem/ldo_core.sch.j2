@@ -34,7 +34,8 @@
 {#- bias start #}
 {{ device("MSTART", 4, 0, d="s1", g="st", s="VIN", b="VIN") }}
 {{ device("MSTART_SENSE", 6, 0, d="st", g="pb", s="VIN", b="VIN") }}
-{{ device("MSTART_SINK", 7, 0, d="st", g="EN", s="VSS", b="VSS") }}
+{{ device("MSTART_SWITCH", 7, 0, d="st", g="EN", s="sk", b="VSS") }}
+{{ device("MSTART_SINK", 9, 0, d="sk", g="VREF", s="VSS", b="VSS") }}
 {{ device("MSTART_OFF", 8, 0, d="st", g="en_hv", s="VIN", b="VIN") }}
 
 {#- enable level shifter #}
@@ -93,7 +94,9 @@
 {#- gate driver #}
 {{ device("MDRIVE", 0, 8, d="xd", g="EA_OUT", s="xs", b="VSS") }}
 {{ chain("RDRIVE", 6, 8, top="xs", bottom="VSS") }}
-{{ device("MCASCODE", 1, 8, d="GATE", g="EN", s="xd", b="VSS") }}
+{{ device("MCASCODE", 1, 8, d="GATE", g="nc", s="xd", b="VSS") }}
+{{ device("MDRIVER_BIAS_SOURCE", 7, 8, d="nc", g="pb", s="VIN", b="VIN") }}
+{{ device("MDRIVER_BIAS_DIODE", 8, 8, d="nc", g="nc", s="VSS", b="VSS") }}
 {{ device("MGATE_DIODE", 2, 8, d="dd", g="GATE", s="VIN", b="VIN") }}
 {{ chain("RGATE", 3, 8, top="GATE", bottom="VIN") }}
 {{ device("MGATE_OFF", 4, 8, d="GATE", g="en_hv", s="VIN", b="VIN") }}

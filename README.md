@@ -2,6 +2,17 @@
 
 urban-sizer sizes a 1.2 V low-dropout regulator for IHP SG13G2 from equations, renders its xschem schematics and its Magic layout script from the sized design point, and hands the laid-out block to the sign-off. The regulator runs from 1.5 to 3.6 V and delivers 0.1 to 20 mA into 100 nF. Its specification is the set of limits files in `signoff/`, copied from the locked specification, and the sizer reads its targets from those same files.
 
+## Ports
+
+| Port | Kind | Range | Notes |
+|---|---|---|---|
+| VIN | supply | 1.5 to 3.6 V | amplifier, driver and pass supply |
+| VSS | ground | 0 V | substrate tie |
+| VOUT | output | 1.2 V, 0.1 to 20 mA | pass device drain, 100 nF with 10 mOhm outside the block |
+| VSENSE | input | VOUT | top of the feedback divider, joined to VOUT at the load |
+| VREF | input | 0.6 V | gates only |
+| EN | input | 0 V low, 1.08 to 1.32 V high | logic from the always-on 1.2 V domain, level-shifted to VIN inside. The benches drive it at each corner's dvdd, and `tests/test_enable_level.py` at both ends of the range at slow_cold and slow_hot. |
+
 ## Set-up
 
 On a machine with the EDA tools and the IHP SG13G2 kit under `$PDK_ROOT` (ngspice 45, xschem, Magic, Netgen, KLayout) and a `python3` of 3.11 or later, two commands do everything:
@@ -141,14 +152,14 @@ The benches shunt every node to ground with 1 TOhm (`.options rshunt=1e12`). Mag
 
 The pass device is a grid of its units, four by four, on the left of the block. Each unit's sources and drains join two Metal3 combs over its fingers. From each comb a serpentine leads to the TopMetal1 straps, in Metal4 on the VIN side and in Metal5 on the VOUT side, and its length sets the array's series resistance on that side to the design point's `vin_side_ohm` and `vout_side_ohm`, shared evenly by the units. The VIN straps join a bar on the block's top edge and the VOUT straps one on its bottom edge, where the two pins are. The gate runs in a Metal3 track above each row of units to the gate column. The hold's reference senses VOUT through its own column, which drops to the VOUT bar.
 
-The rest of the block stands in rows to the right of a strip of Metal4 columns, one for each net that reaches more than one channel. Two neighbouring rows share the channel between them, and a net that both use gets one Metal3 track there. The amplifier's high-impedance nodes and ref_ramp are quiet nets, whose tracks and columns keep 1.2 um from their neighbours and lie next to the row that they serve. The ground's tracks and column are 2 um wide, because the driver's current flows in them past the foot of the divider. The input pair and the diode loads are split in halves and placed common-centroid (ABBA) with a dummy at each end, and the dummies' terminals are strapped to their own guard rings. The bleeders interleave in two rows. Each high-impedance node carries a label, so that the extracted netlist keeps its name.
+The rest of the block stands in rows to the right of a strip of Metal4 columns, one for each net that reaches more than one channel. Two neighbouring rows share the channel between them, and a net that both use gets one Metal3 track there. The amplifier's high-impedance nodes and ref_ramp are quiet nets, whose tracks and columns keep 1.2 um from their neighbours and lie next to the row that they serve. The ground's tracks and column are 2 um wide, because the driver's current flows in them past the foot of the divider. The input pair and the diode loads are split in halves and placed common-centroid (ABBA) with a dummy at each end, and the dummies' terminals are strapped to their own guard rings. The bleeders interleave in two rows. Each high-impedance node carries a label, so that the extracted netlist keeps its name. The start sink and its switch stand at the far end of row 1, beyond the ramp capacitor, because their node st follows VIN. Placed between the start device and the ramp, they raised the amplifier's input ripple by 4 to 5 dB at every corner in the loop-stage study of one extraction of each placement.
 
 | Row, bottom to top | Devices |
 |---|---|
-| 1 | bias and its start circuit, reference ramp and the ramp capacitor |
+| 1 | bias and its start device, reference ramp and the ramp capacitor, then the start sink and its switch |
 | 2, 3 | the bleeders and the replica diode, interleaved |
-| 4 | the loads, the second stage's input and cascodes, the driver, the hold's sink and its diode |
-| 5 | the tail and its cascode, the input pair, the feed-forward capacitor, the fold diode and second-stage source with their cascodes, the replica, the hold's bias, the cascodes' bias diode and sink, the hold's reference, the enable level shifter and inverter |
+| 4 | the loads, the second stage's input and cascodes, the driver and its cascode's bias diode, the hold's sink and its diode |
+| 5 | the tail and its cascode, the input pair, the feed-forward capacitor, the fold diode and second-stage source with their cascodes, the replica, the hold's bias, the driver cascode's bias source, the cascodes' bias diode and sink, the hold's reference, the enable level shifter and inverter |
 | 6 | the nulling resistor, the degeneration, gate and driver resistors, half the Miller capacitor, the gate diode, the bias resistor, the hold cascode |
 | 7 | the feedback divider with its dummies, the other half of the Miller capacitor |
 
