@@ -99,7 +99,7 @@ The benches in `benches/` are plain ngspice decks that the sign-off runs on the 
 
 Every load folds back below 0.2 V, so a starved pass device gives a failing number and not a voided run. The tests in `tests/test_benches.py` run each bench on a toy regulator whose figures follow from a hand calculation, and `tests/test_review.py` runs the design review's headroom and starved-pass cases on the schematic netlist.
 
-The project's own configuration adds the corner fast_cold_wcs (ff, -40 C, 3.6 V, res and cap at wcs) to the locked corners, because the design review found the least phase margin of eight crossings there, and every row holds at it.
+The project's own configuration adds the corner fast_cold_wcs (ff, -40 C, 3.6 V, res and cap at wcs) to the locked corners, because the design review found the least phase margin of eight crossings there, and every row holds at it. It adds fs_cold_bcs (fs, -40 C, 1.5 V, res and cap at bcs) as well, which draws more quiescent current than any locked corner, because none of them pairs the low rppd corner with slow PMOS at cold.
 
 ### Operating-point check
 
