@@ -223,8 +223,8 @@ have worked on, with what was built and what stays open, and every miss stands i
        1.31 V, so it follows the NMOS corner and the cascode's drain voltage. In a short circuit the hold
        cascode conducts and the gate diode is plain, so the current follows the plain diode's ratio.
      - ``tests/test_review_loop.py`` holds VOUT at 0 V at every locked corner at 1.5 and 3.6 V on the
-       schematic and asks for 52.3 mA within 30%. In the run of 26 December 2026 it read 51.5 to
-       103.3 mA, and nine of the 14 cases miss; they stand as one listed case in ``signoff/pending``.
+       schematic and asks for 51.3 mA within 30%. In the run of 26 December 2026 it read 51.4 to
+       103.1 mA, and nine of the 14 cases miss; they stand as one listed case in ``signoff/pending``.
    * - 16
      - When gmin and source stepping both fail, ngspice 45 runs a short transient and hands its last
        step to the analysis as the operating point, and the benches measured that state as if it
@@ -402,3 +402,8 @@ load-following zero, are not built yet.
      - critical
      - The cascode's gate stands on a bias diode, the start sink on VREF.
      - Benches at dvdd, ``tests/test_enable_level.py``.
+   * - 29
+     - Quiescent current read 40.4 uA at fs, -40 C with rppd and cap at bcs, against 40 uA.
+     - minor
+     - A 32.8 kOhm gate resistor in place of 30.3 kOhm.
+     - The project's corner fs_cold_bcs.

@@ -79,8 +79,8 @@ def test_quiescent_sum_against_hand_calculation(specification, fit):
     assert budget["divider_ua"] == pytest.approx(2.5)
     # One bias unit for the supply cascodes' diode and half of one for the driver cascode's.
     assert budget["cascode_bias_ua"] == pytest.approx(1.2)
-    # Gate resistor of 30.3 kOhm holding a VSG of about 0.63 V at 0.1 mA.
-    assert budget["driver_ua"] == pytest.approx(0.63 / 30.3e3 * 1e6, rel=0.05)
+    # Gate resistor of 32.8 kOhm holding a VSG of about 0.63 V at 0.1 mA.
+    assert budget["driver_ua"] == pytest.approx(0.63 / 32.8e3 * 1e6, rel=0.05)
     assert point["predicted"]["iq_ua"] == pytest.approx(sum(budget.values()), rel=1e-3)
     assert 30 < point["predicted"]["iq_ua"] < 40
 

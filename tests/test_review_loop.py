@@ -139,7 +139,7 @@ def test_feedback_divider_ratio_and_lead(netlist, corner):
 # Short-circuit current
 
 def clamp_short_circuit_ma() -> float:
-    """N times the sink clamp the sizer planned, 52 mA for the present design point.
+    """N times the sink clamp the sizer planned, 51 mA for the present design point.
 
     In a short circuit the hold cascode conducts from the gate to the gate diode's drain, so the diode is
     plain again and the pass current is about N times the diode's largest current, which the driver's
@@ -154,15 +154,15 @@ def clamp_short_circuit_ma() -> float:
 # Held to 30% of plan at 1.5 and 3.6 V on the schematic netlist, run of 26 December 2026 on the design point
 # whose driver cascode stands on its own bias diode.
 SHORT_CIRCUIT_MISSES = {
-    ("typical", 3.6): 84.2,
+    ("typical", 3.6): 84.0,
     ("slow_cold", 3.6): 74.7,
-    ("slow_hot", 3.6): 70.2,
-    ("fast_hot", 1.5): 72.0,
-    ("fast_hot", 3.6): 95.3,
-    ("fast_cold", 1.5): 80.3,
-    ("fast_cold", 3.6): 103.3,
-    ("sf_cold", 3.6): 87.7,
-    ("fs_hot", 3.6): 80.9,
+    ("slow_hot", 3.6): 69.9,
+    ("fast_hot", 1.5): 71.7,
+    ("fast_hot", 3.6): 94.9,
+    ("fast_cold", 1.5): 80.2,
+    ("fast_cold", 3.6): 103.1,
+    ("sf_cold", 3.6): 87.6,
+    ("fs_hot", 3.6): 80.7,
 }
 
 
@@ -175,7 +175,7 @@ def each_corner_and_supply():
                 figure = SHORT_CIRCUIT_MISSES[(corner.name, supply)]
                 marks.append(pytest.mark.xfail(
                     strict=True, raises=AssertionError,
-                    reason=f"short_ma reads {figure} mA at {corner.name}, {supply:g} V, against 52.3 mA planned "
+                    reason=f"short_ma reads {figure} mA at {corner.name}, {supply:g} V, against 51.3 mA planned "
                            "within 30%: the driver's cascode clamps at the voltage of its bias diode, so the clamp "
                            "follows the NMOS corner and the cascode's drain voltage"))
             cases.append(pytest.param(corner.name, supply, marks=marks, id=f"{corner.name}-{supply:g}"))

@@ -27,7 +27,8 @@ study = load_study()
 
 def test_the_corners_are_the_sign_off_corners():
     names = [corner.name for corner in study.corners()]
-    assert names == ["typical", "slow_cold", "slow_hot", "fast_hot", "fast_cold", "sf_cold", "fs_hot", "fast_cold_wcs"]
+    assert names == ["typical", "slow_cold", "slow_hot", "fast_hot", "fast_cold", "sf_cold", "fs_hot", "fast_cold_wcs",
+                     "fs_cold_bcs"]
 
 
 def test_todays_set_is_the_first_solve_alone():

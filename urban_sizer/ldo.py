@@ -64,7 +64,10 @@ CHOICES = {
     "zero_start": {"source_w_um": 0.5, "source_l_um": 2.0, "sense_w_um": 1.0, "sense_l_um": 2.0,
                    "inverter_w_um": 0.5, "inverter_l_um": 1.0, "sink_w_um": 0.5, "sink_l_um": 8.0,
                    "pull_w_um": 0.5, "pull_l_um": 1.0, "reset_w_um": 0.5, "reset_l_um": 0.45},
-    "gate_conductance": 33e-6,
+    # The gate resistor's current, the pass device's VSG over it, is over half the quiescent current at
+    # 0.1 mA. It is highest with rppd at bcs and slow PMOS at cold, where 33 uS would put the quiescent
+    # current over its limit.
+    "gate_conductance": 30.5e-6,
     "gate_ratio": 266.7,
     # The driver's source resistor lowers its transconductance at 20 mA, where the crossover would
     # otherwise reach the poles that the amplifier's wiring capacitance makes. The held gate diode needs
