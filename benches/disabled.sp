@@ -11,9 +11,10 @@ Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
 .options klu
 * A tighter reltol than 1e-3 for the first solve. solve_begin.inc holds the fallbacks.
 .options reltol=1e-4
-* Magic's substrate mesh joins some pieces of a net only through teraohms, on which the
-* transient Newton solve stalled. 1 TOhm from every node to ground adds 4 nA to IQ at typical.
-.options rshunt=1e12
+* With EN low many nodes carry only femtoamps at cold, and at fs, -40 C and 1.5 V the DC solve with
+* the other benches' 1 TOhm shunts failed or ended on an unsettled transient on every extraction tried.
+* 10 GOhm from every node to ground solves there, and adds about 0.15 uA per volt of VIN to the VIN current.
+.options rshunt=1e10
 .include operating_point.inc
 
 * Start the DC solve from the disabled state.

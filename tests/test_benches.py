@@ -316,9 +316,9 @@ def test_disabled_without_a_dc_state_reads_failing_numbers():
 def test_disabled_toy_that_drives_its_output_with_en_low():
     figures = bench.run("benches/disabled_driven", "disabled", CASES / "toy_no_operating_point.spice", TYPICAL,
                         ["vout_mv", "vin_current_ua"], params={"iload": "0.1m"})
-    # 5 mA less the 0.1 mA load above 0.2 V, into the benches' 1 TOhm shunt.
+    # 5 mA less the 0.1 mA load above 0.2 V, into the disabled bench's 10 GOhm shunt.
     assert figures["op_fault"] == 0
-    assert figures["vout_mv"] == pytest.approx(1000 * 4.9e-3 * 1e12, rel=1e-3)
+    assert figures["vout_mv"] == pytest.approx(1000 * 4.9e-3 * 1e10, rel=1e-3)
     assert figures["vin_current_ua"] == pytest.approx(5000, rel=1e-3)
 
 

@@ -136,7 +136,7 @@ A solve that converges to a DC state out of regulation takes no transient operat
 
 `make solve-study`, run after `make layout` and outside CI, extracts the layout three times with `signoff extract`, makes three fixed net orders of the first extraction (elements reversed, elements shuffled with a fixed seed, and every numbered piece of a net renamed), and runs the DC and AC benches on all six at every corner at 3.6 V, the loop at its five loads. It runs them with the first step alone, with the first step without the nodeset and with ngspice's reltol of 1e-3, and with the sequence, and with the sequence at 1.5 V too. `doc/reports/bench_solves.md` counts the solves that converged at once, needed a fallback or failed, with the time of each run. `tests/test_solve_study.py` tests its option sets, net orders and counts.
 
-The benches shunt every node to ground with 1 TOhm (`.options rshunt=1e12`). Magic's substrate mesh joins some pieces of a net only through resistors of 1e10 to 1e15 Ohm, and on the extracted netlist of the compact layout the transient Newton solve stalled there. The load_step bench ran out of its 30 minutes at four corners, and the first 100 ns of its transient at typical took 67 s, against 0.6 s with the shunt. The shunt adds 4 nA to the quiescent current at typical. The transient benches also put 1 fF from every node to ground, and the start-up, power-up and line-step benches integrate with Gear's method, because start-up runs at fast_cold stopped on a time step too small at nodes of the metal mesh on some extractions.
+The benches shunt every node to ground with 1 TOhm (`.options rshunt=1e12`). Magic's substrate mesh joins some pieces of a net only through resistors of 1e10 to 1e15 Ohm, and on the extracted netlist of the compact layout the transient Newton solve stalled there. The load_step bench ran out of its 30 minutes at four corners, and the first 100 ns of its transient at typical took 67 s, against 0.6 s with the shunt. The shunt adds 4 nA to the quiescent current at typical. The disabled bench shunts with 10 GOhm instead. With EN low many nodes carry only femtoamps at cold, and at fs_cold_bcs and 1.5 V its DC solve with 1 TOhm failed, or ended on a transient that had not settled, on eight of the nine extractions we tried. One of those eight is of the layout before the driver cascode's bias diode, whose other extraction solved. The 10 GOhm shunts add about 0.15 uA per volt of VIN to its VIN current. The transient benches also put 1 fF from every node to ground, and the start-up, power-up and line-step benches integrate with Gear's method, because start-up runs at fast_cold stopped on a time step too small at nodes of the metal mesh on some extractions.
 
 ### Loop study
 
