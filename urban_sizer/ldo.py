@@ -306,6 +306,9 @@ def size(specification: Limits, fit: dict | None = None, choices: dict | None = 
     devices["cascode"] = mos("sg13_hv_nmos", cascode_ratio * driver["l_um"], driver["l_um"])
     devices["driver_bias_source"] = mos("sg13_hv_pmos", mirror_w * driver["bias_units"], mirror["l_um"])
     devices["driver_bias_diode"] = mos("sg13_hv_nmos", driver["bias_diode_w_um"], driver["bias_diode_l_um"])
+    # With EN low the diode carries no current and its node floats, which failed the disabled DC solve of
+    # the schematic at fs, -40 C, 1.5 V with rppd at bcs, so a switch on enb pulls it down.
+    devices["driver_bias_off"] = mos("sg13_hv_nmos", *choices["switch"]["n"])
     devices["gate_off"] = mos("sg13_hv_pmos", 2.0, 0.45)
 
     # Gate diode hold: a cascode whose gate sits one reference VSG below VOUT.

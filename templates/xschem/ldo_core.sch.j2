@@ -97,6 +97,7 @@
 {{ device("MCASCODE", 1, 8, d="GATE", g="nc", s="xd", b="VSS") }}
 {{ device("MDRIVER_BIAS_SOURCE", 7, 8, d="nc", g="pb", s="VIN", b="VIN") }}
 {{ device("MDRIVER_BIAS_DIODE", 8, 8, d="nc", g="nc", s="VSS", b="VSS") }}
+{{ device("MDRIVER_BIAS_OFF", 9, 8, d="nc", g="enb", s="VSS", b="VSS") }}
 {{ device("MGATE_DIODE", 2, 8, d="dd", g="GATE", s="VIN", b="VIN") }}
 {{ chain("RGATE", 3, 8, top="GATE", bottom="VIN") }}
 {{ device("MGATE_OFF", 4, 8, d="GATE", g="en_hv", s="VIN", b="VIN") }}
