@@ -1,5 +1,5 @@
 pass_stage: output conductance of the pass stage with the driver held, from a forced-VOUT DC sweep
-Xcore vin 0 vcore fb vref en ref_ramp ea_out gate ldo_core
+Xcore vin 0 vcore fb vref en ref_ramp ea_out gate mz d_ref ldo_core
 Xdivider vout fb 0 ldo_divider
 Vmeasure vcore vout 0
 Vin vin 0 {vdd}

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from urban_sizer import bench, sim
+from urban_sizer import bench, design, emit, schematic, sim
 from urban_sizer.limits import Corner
 
 sys.path.insert(0, "studies")
@@ -94,3 +94,13 @@ def test_runner_fails_on_a_missing_netlist(tmp_path):
     assert result.returncode != 0
     assert "nothing.spice: no such netlist" in result.stderr
     assert not (tmp_path / "report.md").exists()
+
+
+def test_the_deck_gives_ldo_core_every_port_of_the_rendered_schematic(tmp_path):
+    emit.render("ldo", design.load(Path("design/ldo.toml")), tmp_path)
+    netlist = schematic.netlist(tmp_path / "xschem" / "ldo.sch", tmp_path / "ldo.spice")
+    ports = next(line.split()[2:] for line in netlist.read_text().splitlines()
+                 if line.lower().startswith(".subckt ldo_core"))
+    instance = next(line.split()[1:-1] for line in pass_stage.DECK.read_text().splitlines()
+                    if line.lower().startswith("xcore"))
+    assert len(instance) == len(ports), f"ldo_core has {ports}, the deck gives {instance}"

@@ -1,6 +1,6 @@
 * Toy pass stage: ea_out = 1000 (ref_ramp - fb) through 1 MOhm, 10 mS from ea_out to the output current,
 * 1 mS of output conductance, and the gate diode's drain 20 mV above VOUT.
-.subckt ldo_core VIN VSS VOUT FB VREF EN REF_RAMP EA_OUT GATE
+.subckt ldo_core VIN VSS VOUT FB VREF EN REF_RAMP EA_OUT GATE MZ D_REF
 Eramp REF_RAMP VSS VREF VSS 1
 Eamp amp VSS REF_RAMP FB 1000
 Ramp amp EA_OUT 1meg
