@@ -41,5 +41,6 @@ end
 
 * the deck's own options again for its next solve
 option reltol=1e-4
+option klu
 optran 1 1 1 100n 10u 0
 .endc

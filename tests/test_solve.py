@@ -1,6 +1,7 @@
 """The benches' solve sequence on toys: a second DC state, a circuit with no DC state, and the solve counts."""
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -110,6 +111,15 @@ def test_the_transient_step_follows_only_a_solve_that_left_current_in_cout(toy, 
     assert figures["op_fault"] == 1
     assert (figures["solves"], figures["solve_fallbacks"], figures["solve_failures"]) == (1, 1, 1)
     assert transient_starts(name) == starts
+
+
+def test_the_second_step_solves_with_sparse_and_the_others_with_klu():
+    """The runaway toy fails every step, so each step's solver shows in ngspice's output in turn."""
+    name = "solve/solvers_runaway"
+    figures = bench.run(name, "psrr", CASES / "toy_runaway.spice", TYPICAL, ["op_fault", *COUNTS], params={"iload": "0.1m"})
+    assert figures["solve_failures"] == 1
+    output = (sim.RUNS / name / TYPICAL.name / "run.out").read_text()
+    assert re.findall(r"Using (KLU|SPARSE) ", output) == ["KLU", "SPARSE", "KLU"]
 
 
 def test_a_missing_sequence_include_fails():

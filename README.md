@@ -127,10 +127,10 @@ Magic names the pieces of the extracted nets differently on every run, so ngspic
 | Step | Solve |
 |---|---|
 | 0 | the deck's own options: the nodeset at the regulated point, reltol 1e-4 and ngspice's usual chain of gmin and source stepping |
-| 1 | the same with reltol 1e-3 |
+| 1 | the same with reltol 1e-3, and ngspice's Sparse 1.3 solver in place of KLU |
 | 2 | a transient operating point alone, 2 ms in steps of 1 us, with reltol 1e-4, only where step 1 did not converge and left current in Cout |
 
-The sequence is written once, in `benches/solve_begin.inc` and `benches/solve_end.inc`, which open and close a loop around the bench's own analysis and check. Each bench prints how many solves it made (`solves`), how many needed a fallback (`solve_fallbacks`) and how many failed every step (`solve_failures`), and `.ci/run` prints the totals over the design's bench runs. A solve that fails every step leaves the bench's failing figures. The restart bench takes steps 0 and 1 only, which both start from its nodeset at VOUT = 0.47 V, because the transient step settles where the block starts up and would hide the second DC state that it looks for. The disabled bench counts only an unconverged solve as faulty, since a block that holds VOUT up with EN low is in a state of its own, which its figure judges. The start-up and power-up benches check their start against the disabled or unpowered block instead, with VOUT under 60 mV and under 1 uA into Cout.
+Sparse 1.3 pivots in another order than KLU, and on one extraction of the block the restart bench at slow_cold, 3.6 V and 20 mA failed both of its steps with KLU and solved with Sparse 1.3 at the second. The sequence is written once, in `benches/solve_begin.inc` and `benches/solve_end.inc`, which open and close a loop around the bench's own analysis and check. Each bench prints how many solves it made (`solves`), how many needed a fallback (`solve_fallbacks`) and how many failed every step (`solve_failures`), and `.ci/run` prints the totals over the design's bench runs. A solve that fails every step leaves the bench's failing figures. The restart bench takes steps 0 and 1 only, which both start from its nodeset at VOUT = 0.47 V, because the transient step settles where the block starts up and would hide the second DC state that it looks for. The disabled bench counts only an unconverged solve as faulty, since a block that holds VOUT up with EN low is in a state of its own, which its figure judges. The start-up and power-up benches check their start against the disabled or unpowered block instead, with VOUT under 60 mV and under 1 uA into Cout.
 
 A solve that converges to a DC state out of regulation takes no transient operating point, because that state is the block's own, and a transient from zero can stop on its time step there, which aborts the run. Such a solve reads the bench's failing figures, as the quarter-width fault needs. In a DC sweep, ngspice takes the transient operating point only where a point does not converge anyway. `tests/test_solve.py` shows both on a toy with two DC states, and shows step 2 running on a toy with no DC solution and held back where ngspice's own transient settles.
 
