@@ -167,34 +167,34 @@ The rest of the block stands in rows to the right of a strip of Metal4 columns, 
 
 ## Status
 
-The regulator is laid out as a compact block and extracted, with a 16,000 um pass device whose gate diode a cascode holds at the pass device's VSD (the held gate diode note in `doc/reports`). Its bias starts through a device that a copy of the bias current turns off, the amplifier's tail and fold mirror are cascoded from VIN, and a 6 pF Miller capacitor has a nulling resistor whose Miller side a triode on a copy of the pass current shunts, so that the zero follows the load (the fifth and sixth PSRR attempt reports). While VOUT is below about one NMOS threshold, a small detector holds that triode on, which keeps the loop from beating at the start of the reference ramp (the start beat report). A `.ci/run` run of commit d584a75 on a clean clone with Debian's Python 3.13 and an empty HOME, held to 3 cores beside two other such runs on 26 December 2026, ended SIGNOFF OPEN. It passed DRC, LVS, extraction and all six planted faults, and its spec rows are met except those listed in `signoff/pending`. None of its 584 solves needed a fallback. The table gives that run.
+The regulator is laid out as a compact block and extracted, with a 16,000 um pass device whose gate diode a cascode holds at the pass device's VSD (the held gate diode note in `doc/reports`). Its bias starts through a device that a copy of the bias current turns off, the amplifier's tail and fold mirror are cascoded from VIN, and a 6 pF Miller capacitor has a nulling resistor whose Miller side a triode on a copy of the pass current shunts, so that the zero follows the load (the fifth and sixth PSRR attempt reports). While VOUT is below about one NMOS threshold, a small detector holds that triode on, which keeps the loop from beating at the start of the reference ramp (the start beat report). The driver's cascode stands on its own bias diode and the bias start sink on VREF, so no row depends on EN's level within its 1.08 to 1.32 V. A `.ci/run` run of commit d2dcccb on a clean clone with Debian's Python 3.13, an empty HOME and all 8 cores on 27 December 2026 ended SIGNOFF OPEN. It passed DRC, LVS, extraction and all six planted faults, and its spec rows are met except those listed in `signoff/pending`. 26 of its 630 solves needed a fallback and none failed. The table gives that run.
 
 | Row | Limit | Worst after extraction | Where |
 |---|---|---|---|
-| vout_accuracy | 1.5 % | 0.218 % | fast_hot |
-| vout_accuracy_mismatch | 1.5 % | 0.738 % | typical, sample 32 of 40 |
-| dropout | 200 mV | 84.5 mV | slow_hot |
-| quiescent_current | 40 uA | 35.2 uA | fast_cold, 3.6 V |
-| phase_margin | 45 deg | 51.7 deg | fast_hot, 3.6 V, 0.1 mA |
-| ea_gain | 60 dB | 71.9 dB | fast_hot, 3.6 V, 0.1 mA |
-| psrr_10k | -50 dB | -58.0 dB | slow_hot, 3.6 V, 20 mA |
-| psrr_10k_mismatch, the project's own | -50 dB | -62.1 dB | typical, 1.5 V, 20 mA, sample 13 of 40 |
-| dc_restart, the project's own | 1.5 % | 0.218 % | fast_hot, 1.5 V, 20 mA |
+| vout_accuracy | 1.5 % | 0.214 % | fast_hot |
+| vout_accuracy_mismatch | 1.5 % | 0.650 % | typical, sample 24 of 40 |
+| dropout | 200 mV | 84.8 mV | slow_hot |
+| quiescent_current | 40 uA | 39.1 uA | fs_cold_bcs, 1.5 V |
+| phase_margin | 45 deg | 52.2 deg | fast_hot, 3.6 V, 0.1 mA |
+| ea_gain | 60 dB | 69.8 dB | fast_hot, 3.6 V, 0.1 mA |
+| psrr_10k | -50 dB | -60.3 dB | slow_hot, 1.5 V, 20 mA |
+| psrr_10k_mismatch, the project's own | -50 dB | -66.9 dB | typical, 1.5 V, 20 mA, sample 24 of 40 |
+| dc_restart, the project's own | 1.5 % | 0.214 % | fast_hot, 1.5 V, 20 mA |
 | node_wiring, the project's own | 30 fF | 347.8 fF on nbl, not met | every corner |
-| pass_vin_side, the project's own | within 20 % of 0.65 Ohm | +1.6 % | fast_hot |
+| pass_vin_side, the project's own | within 20 % of 0.65 Ohm | +1.6 % | fs_cold_bcs |
 | pass_vout_side, the project's own | within 20 % of 0.65 Ohm | +0.03 % | fast_hot |
-| startup_peak, the project's own | 1.5 % | 1.11 % | slow_cold, 0.1 mA |
+| startup_peak, the project's own | 1.5 % | 0.98 % | slow_cold, 0.1 mA |
 | startup_settling, the project's own | 1 % | 0.16 % | slow_hot, 20 mA |
 | startup_inrush, the project's own | 40 mA | 24.2 mA | fast_cold, 20 mA |
-| powerup_peak, the project's own | 1.5 % | 0.24 % | slow_cold, 0.1 mA, 10 us VIN ramp |
+| powerup_peak, the project's own | 1.5 % | 0.22 % | slow_cold, 0.1 mA, 10 us VIN ramp |
 | powerup_settling, the project's own | 1 % | 0.16 % | slow_hot, 20 mA, 10 us VIN ramp |
 | powerup_inrush, the project's own | 40 mA | 24.3 mA | fast_cold, 20 mA, 10 us VIN ramp |
-| line_step_error, the project's own | 1.5 % | 0.158 % | slow_hot, 3.6 V, 20 mA |
-| disabled_vout, the project's own | 60 mV | 3.16 mV | fast_hot, 3.6 V, 0.1 mA sink, 2 kOhm near 0 V |
+| line_step_error, the project's own | 1.5 % | 0.155 % | slow_hot, 3.6 V, 20 mA |
+| disabled_vout, the project's own | 60 mV | 3.18 mV | fast_hot, 3.6 V, 0.1 mA sink, 2 kOhm near 0 V |
 
-With EN high on a slower VIN ramp, such as 1 ms, VOUT overshoots past the 1.5 % bar, because the reference ramp ends before VIN has headroom, so raise EN once VIN is up. With EN low the block draws at most 1.60 uA from VIN, at fast_hot, 3.6 V, the load's share included. VOUT with EN low is that current through the load and the feedback divider, so it rises with the load's resistance. At the project's corner fast_cold_wcs the phase margin at 3.6 V and 20 mA is 72.1 deg. The zero moves from 28 to 53 kHz at 0.1 mA to 77 to 125 kHz at 20 mA over the corners and supplies (stretch row zero_frequency). The start-up settles within 81 us at the three start-up corners, and the block is 175,400 um2.
+With EN high on a slower VIN ramp, such as 1 ms, VOUT overshoots past the 1.5 % bar, because the reference ramp ends before VIN has headroom, so raise EN once VIN is up. With EN low the disabled bench reads at most 2.15 uA from VIN, at fast_hot, 3.6 V, the load's share and about 0.55 uA in the bench's shunts included. VOUT with EN low is the block's leakage through the load and the feedback divider, so it rises with the load's resistance. At the locked corners the quiescent current is at most 34.2 uA, at fast_cold, 3.6 V. At the project's corner fast_cold_wcs the phase margin at 3.6 V and 20 mA is 70.9 deg. The zero moves from 28 to 52 kHz at 0.1 mA to 77 to 125 kHz at 20 mA over the corners and supplies (stretch row zero_frequency). The start-up settles within 75 us and the power-up within 81 us at the three start-up corners, and the block is 179,050 um2.
 
-PSRR at 10 kHz is met at every corner and supply with 8.0 dB to spare, where attempt 5 read -48.2 dB at slow_hot, 1.5 V. The PSRR attempt reports in `doc/reports` record the six attempts. `signoff/pending` lists every part of the specification that is not met or not built yet.
+PSRR at 10 kHz is met at every corner and supply with 10.3 dB to spare, where attempt 5 read -48.2 dB at slow_hot, 1.5 V. The PSRR attempt reports in `doc/reports` record the six attempts. `signoff/pending` lists every part of the specification that is not met or not built yet.
 
 ## Packages
 

@@ -57,3 +57,5 @@ CI builds only the tt_27 tables of the four devices, for the gain-boost study be
 ## Gain-boost study
 
 CI runs `make gain-boost` after the tests. It sweeps the tt_27 tables of the four devices at every length of the design, four ngspice runs on two workers, and then runs `urban-sizer study gain-boost`, eight ngspice runs of one operating point and one AC point each, on two workers. We ran it three times on a clean `build/` of commit 6a0b144, on 26 December 2026, held to 2 cores with taskset on the 8-core machine beside other simulations, with the project's environment already installed. The three runs took 10.5, 8.9 and 9.9 s of wall time and 15.3 to 17.8 s of CPU time, of which the study itself took 2.0 to 2.3 s, and the sweep wrote 35 MB into `build/tables`. We have not timed the whole of `.ci/run` with the study in it.
+
+Commit d2dcccb added the corner fs_cold_bcs, which every row without a corner list runs at, 32 more bench runs in all, and ten more loop runs in the fault miller_tenth. Its run on a clean clone with all 8 cores and an empty HOME on 27 December 2026, alone on the machine, took 73 minutes 12 seconds, of which the tests took 9 minutes 30 seconds, the gain-boost study 14 seconds and the sign-off 62 minutes 39 seconds (spec 22.0 minutes, faults 40.7 minutes). That is over the 60 minutes that CI must keep, on 8 cores as well as on 2. The mean wall time of one run, eight at a time and read from the times of its folder and its log, was 71.1 s for line_load (49 runs), 15.3 s for dropout (9), 39.7 s for quiescent (18), 29.9 s for the loop (90), 7.8 s for psrr (58), 59.9 s for load_step (9), 10.2 s for restart (36), 58.3 s for startup (6), 42.5 s for powerup (6), 21.5 s for line_step (4), 14.2 s for disabled (36) and 15.0 s for zero (54), and 53.5 s for the loop runs of miller_tenth (90). On the same machine that night, the quiescent, line_load and loop benches at typical, three at a time, took 36.7 s on an extraction of the layout from before the driver cascode's bias diode and 33.8 s on one of this layout, so the new devices did not slow the runs. We have not run this commit on 2 cores.
