@@ -12,8 +12,9 @@ Bload vout 0 I = {iload} * min(1, max(v(vout), 0) / 0.2)
 * A tighter reltol than 1e-3 for the first solve. solve_begin.inc holds the fallbacks.
 .options reltol=1e-4
 * With EN low many nodes carry only femtoamps at cold, and at fs, -40 C and 1.5 V the DC solve with
-* the other benches' 1 TOhm shunts failed or ended on an unsettled transient on every extraction tried.
-* 10 GOhm from every node to ground solves there, and adds about 0.15 uA per volt of VIN to the VIN current.
+* the other benches' 1 TOhm shunts failed, or ended on a transient that had not settled, on eight of
+* nine extractions tried. 10 GOhm from every node to ground solves there, and adds about 0.15 uA per
+* volt of VIN to the VIN current.
 .options rshunt=1e10
 .include operating_point.inc
 

@@ -398,7 +398,7 @@ load-following zero, are not built yet.
        and ``tests/test_poles.py``, which holds the pole model to a fresh extraction at slow_hot,
        1.5 V and fast_cold, 3.6 V.
    * - 28
-     - EN at 1.08 V starved the driver's cascode at slow_cold: 263 mV dropout, -26.0 dB PSRR.
+     - EN at 1.08 V starved the driver's cascode at slow_cold, with 263 mV of dropout and -26.0 dB of PSRR.
      - critical
      - The cascode's gate stands on a bias diode, the start sink on VREF.
      - Benches at dvdd, ``tests/test_enable_level.py``.
